@@ -27,7 +27,7 @@ C {lab_pin.sym} 700 -230 0 0 {name=l4 lab=VSS}
 
 T {Cf} 200 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -40 0 0 {name=C1 model=cap_cmim w=21.5u l=21.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -70 0 0 {name=l5 lab=OUT}
-C {lab_pin.sym} 200 -10 0 0 {name=l6 lab=FB}
+C {lab_pin.sym} 200 -70 0 0 {name=l5 lab=FB}
+C {lab_pin.sym} 200 -10 0 0 {name=l6 lab=OUT}
 T {0.70 pF, sized for the phase margin at ff_hot
 bottom plate on OUT, the low-impedance side} 240 -80 0 0 0.2 0.2 {}
