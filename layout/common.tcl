@@ -15,6 +15,25 @@ proc device {name generator x y args} {
     return $cell
 }
 
+# ----------------------------------------------------------------------------
+# Generator geometry
+# ----------------------------------------------------------------------------
+# A MOS cell of the kit's generator has nf + 1 source/drain strips of
+# Metal1 at a pitch of l + 0.38 um, the drain strip first, and its gate
+# contact 0.125 um outside the diffusion's half width.
+
+proc strip {x nf l k} {
+    set pitch [expr {$l + 0.38}]
+    return [expr {$x - $nf * $pitch / 2.0 + $k * $pitch}]
+}
+
+# Via1 onto strip k of a device, at height y
+proc tap {x nf l k y} {
+    set sx [strip $x $nf $l $k]
+    rect via1 [expr {$sx - 0.1}] [expr {$y - 0.25}] [expr {$sx + 0.1}] [expr {$y + 0.25}]
+    rect metal2 [expr {$sx - 0.15}] [expr {$y - 0.25}] [expr {$sx + 0.15}] [expr {$y + 0.25}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -44,6 +63,13 @@ proc stack {a b x y {size 0.5}} {
 proc tie {x1 y1 x2 y2} {
     rect psubdiff $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# N-well tie strip, likewise
+proc ntie {x1 y1 x2 y2} {
+    rect nsubdiff $x1 $y1 $x2 $y2
+    rect nsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
     rect metal1 $x1 $y1 $x2 $y2
 }
 

@@ -79,10 +79,12 @@ C {lab_pin.sym} 1020 -60 0 1 {name=l36 lab=VSS}
 T {15 times M4: its VGS matches the load's at 150 uA} 1060 -10 0 0 0.2 0.2 {}
 
 T {Miller network} 1300 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -260 0 0 {name=C1 model=cap_cmim w=39u l=39u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -290 0 0 {name=l37 lab=OUT}
-C {lab_pin.sym} 1300 -230 0 0 {name=l38 lab=z}
-T {2.3 pF: 18 MHz with gm1 of 0.26 mS} 1340 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -260 0 0 {name=C1[3:0] model=cap_cmim w=19.5u l=19.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -290 0 0 {name=l37 lab=z}
+C {lab_pin.sym} 1300 -230 0 0 {name=l38 lab=OUT}
+T {2.3 pF: 18 MHz with gm1 of 0.26 mS
+four 19.5 um units, since a cap_cmim is drawn at most 30 um wide
+bottom plates on OUT, the low-impedance side} 1340 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -120 0 0 {name=R1 w=2u l=2.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -150 0 0 {name=l39 lab=z}
 C {lab_pin.sym} 1300 -90 0 0 {name=l40 lab=o1}
@@ -135,24 +137,3 @@ C {lab_pin.sym} 1880 0 0 0 {name=l71 lab=PD}
 C {lab_pin.sym} 1920 30 0 1 {name=l72 lab=VSS}
 C {lab_pin.sym} 1920 0 0 1 {name=l73 lab=VSS}
 T {second-stage gate and OUT to VSS} 1740 60 0 0 0.2 0.2 {}
-
-T {wire loads} 200 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 200 240 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 210 0 0 {name=l74 lab=INN}
-C {lab_pin.sym} 200 270 0 0 {name=l75 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 240 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 210 0 0 {name=l76 lab=tail}
-C {lab_pin.sym} 400 270 0 0 {name=l77 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 240 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 210 0 0 {name=l78 lab=o1}
-C {lab_pin.sym} 600 270 0 0 {name=l79 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 240 0 0 {name=C5 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 800 210 0 0 {name=l80 lab=OUT}
-C {lab_pin.sym} 800 270 0 0 {name=l81 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 240 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 210 0 0 {name=l82 lab=gtail}
-C {lab_pin.sym} 1000 270 0 0 {name=l83 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 240 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 210 0 0 {name=l84 lab=gout}
-C {lab_pin.sym} 1200 270 0 0 {name=l85 lab=VSS}
-T {estimates from the floorplan, taken out once the core is drawn} 200 300 0 0 0.2 0.2 {}

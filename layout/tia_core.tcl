@@ -1,0 +1,157 @@
+# ============================================================================
+# tia_core.tcl  Drawn core: Miller OTA, both mirrors, Rf and Cf
+# ============================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+start tia_core
+
+# ----------------------------------------------------------------------------
+# Input pair
+# ----------------------------------------------------------------------------
+# ABBA row of four 15-finger halves with a dummy at each end, in one n-well
+# tied to the tail. A is M1 (INN, d1), B is M2 (INP, o1).
+
+set pair_w   10
+set pair_l   0.3
+set pair_nf  15
+set pair_row {M1A 0 d1 3.0 M2A 11.5 o1 0.5 M2B 23 o1 0.5 M1B 34.5 d1 3.0}
+set tail_y   -2.0
+set inn_y    7.0
+set inp_y    8.0
+set gate_y   [expr {$pair_w / 2.0 + 0.125}]
+
+foreach {name x net y} $pair_row {
+    device $name sg13_lv_pmos $x 0 w $pair_w l $pair_l nf $pair_nf guard 0 \
+        topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0
+    for {set k 0} {$k <= $pair_nf} {incr k} {
+        tap $x $pair_nf $pair_l $k [expr {$k % 2 ? $tail_y : $y}]
+    }
+    set track [expr {$net eq "d1" ? $inn_y : $inp_y}]
+    wire metal2 0.3 $x [expr {$gate_y + 0.1}] $x $track
+    stack 2 3 $x $track
+}
+
+foreach {name x} {MD1 -7.6 MD2 42.1} {
+    device $name sg13_lv_pmos $x 0 w $pair_w l $pair_l nf 2 guard 0 \
+        topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0
+    foreach k {0 1 2} { tap $x 2 $pair_l $k $tail_y }
+    rect metal1 [expr {$x - 0.81}] 4.7 [expr {$x + 0.81}] 5.25
+}
+
+wire metal2 0.5 -5.5 3.0 44.75 3.0
+wire metal2 0.5 6.0 0.5 45.75 0.5
+wire metal2 0.5 -9.9 $tail_y 43.5 $tail_y
+wire metal3 0.4 -9.0 $inn_y 46.0 $inn_y
+wire metal3 0.4 -9.0 $inp_y 46.0 $inp_y
+
+rect nwell -10.6 -7.6 47.6 10.6
+ntie -10.0 -7.0 47.0 -6.4
+ntie -10.0 9.4 47.0 10.0
+ntie -10.0 -7.0 -9.4 10.0
+ntie 46.4 -7.0 47.0 10.0
+rect via1 -9.85 [expr {$tail_y - 0.2}] -9.55 [expr {$tail_y + 0.2}]
+
+# ----------------------------------------------------------------------------
+# Channel below the pair
+# ----------------------------------------------------------------------------
+
+set d1_y -9.0
+set o1_y -10.0
+set pd_y -11.0
+
+stack 2 3 44.5 3.0
+wire metal3 0.4 44.5 3.0 44.5 $d1_y
+stack 2 3 45.5 0.5
+wire metal3 0.4 45.5 0.5 45.5 $o1_y
+
+wire metal3 0.4 28.8 $d1_y 44.5 $d1_y
+wire metal3 0.4 32.3 $o1_y 59.5 $o1_y
+wire metal3 0.4 37.0 $pd_y 53.0 $pd_y
+
+# ----------------------------------------------------------------------------
+# First-stage load, second stage and power-down switches
+# ----------------------------------------------------------------------------
+
+set row_y -18.0
+set vss_y -25.3
+
+device M3  sg13_lv_nmos 30   $row_y w 5 l 0.5 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0
+device M4  sg13_lv_nmos 33.5 $row_y w 5 l 0.5 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0
+device M13 sg13_lv_nmos 37   $row_y w 1 l 0.13 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0
+device M6  sg13_lv_nmos 46   $row_y w 9.375 l 0.5 nf 8 guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0
+device M14 sg13_lv_nmos 53   $row_y w 2 l 0.13 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0
+
+# sources down to the substrate rail
+foreach {x nf l w} {30 1 0.5 5 33.5 1 0.5 5 37 1 0.13 1 53 1 0.13 2} {
+    set sx [strip $x $nf $l 1]
+    wire metal1 0.26 $sx [expr {$row_y - $w / 2.0}] $sx $vss_y
+}
+foreach k {1 3 5 7} {
+    set sx [strip 46 8 0.5 $k]
+    wire metal1 0.26 $sx [expr {$row_y - 4.6}] $sx $vss_y
+}
+tie 27.0 [expr {$vss_y - 0.3}] 60.0 [expr {$vss_y + 0.3}]
+
+# M3, diode on d1
+tap 30 1 0.5 0 $row_y
+wire metal2 0.3 [strip 30 1 0.5 0] $row_y 28.8 $row_y
+wire metal2 0.3 28.8 $row_y 28.8 $d1_y
+wire metal2 0.28 28.8 -15.375 30.0 -15.375
+stack 2 3 28.8 $d1_y
+
+# M4, gate d1, drain o1
+wire metal2 0.3 33.5 -15.275 33.5 $d1_y
+stack 2 3 33.5 $d1_y
+tap 33.5 1 0.5 0 $row_y
+wire metal2 0.3 [strip 33.5 1 0.5 0] $row_y 32.3 $row_y
+wire metal2 0.3 32.3 $row_y 32.3 $o1_y
+stack 2 3 32.3 $o1_y
+
+# M13, o1 to VSS under PD
+tap 37 1 0.13 0 $row_y
+wire metal2 0.3 [strip 37 1 0.13 0] $row_y 36.0 $row_y
+wire metal2 0.3 36.0 $row_y 36.0 $o1_y
+stack 2 3 36.0 $o1_y
+wire metal2 0.3 37.0 -17.275 37.0 $pd_y
+stack 2 3 37.0 $pd_y
+
+# M6, gate o1, drains on OUT
+foreach k {0 2 4 6 8} { tap 46 8 0.5 $k $row_y }
+wire metal2 0.5 42.3 $row_y 52.9 $row_y
+wire metal2 0.3 47.5 -13.09 47.5 $o1_y
+stack 2 3 47.5 $o1_y
+
+# M14, OUT to VSS under PD
+tap 53 1 0.13 0 $row_y
+wire metal2 0.3 53.0 -16.775 53.0 $pd_y
+stack 2 3 53.0 $pd_y
+
+# ----------------------------------------------------------------------------
+# Miller network
+# ----------------------------------------------------------------------------
+# Four Cc units share one Metal5 bottom plate on OUT; their top plates are
+# joined in TopMetal1 and fed from Rz.
+
+device R1 rppd 58 $row_y w 2 l 2.5 bar 0 guard 0
+wire metal2 0.3 58.93 [expr {$row_y - 1.53}] 59.5 [expr {$row_y - 1.53}]
+wire metal2 0.3 59.5 [expr {$row_y - 1.53}] 59.5 $o1_y
+stack 2 3 59.5 $o1_y
+wire metal2 0.3 58.0 [expr {$row_y + 1.53}] 58.0 -13.0
+stack 2 6 58.0 -13.0
+
+set cc_units {C1A 76 -19.5 C1B 98.5 -19.5 C1C 76 3.0 C1D 98.5 3.0}
+foreach {name x y} $cc_units {
+    device $name cap_cmim $x $y w 19.5 l 19.5
+}
+rect metal5 65.65 -29.85 108.85 13.35
+wire metal6 2.0 76.0 -19.5 98.5 -19.5
+wire metal6 2.0 76.0 3.0 98.5 3.0
+wire metal6 2.0 76.0 -19.5 76.0 3.0
+wire metal6 2.0 58.0 -13.0 70.0 -13.0
+
+wire metal2 0.3 51.2 $row_y 51.2 -21.5
+stack 2 5 51.2 -21.5
+wire metal5 1.0 51.2 -21.5 66.0 -21.5
+
+finish tia_core
+quit -noprompt
