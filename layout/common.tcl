@@ -34,6 +34,13 @@ proc tap {x nf l k y} {
     rect metal2 [expr {$sx - 0.15}] [expr {$y - 0.25}] [expr {$sx + 0.15}] [expr {$y + 0.25}]
 }
 
+# A drawn cell of the project, read from its .mag in the run folder
+proc instance {name cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer

@@ -90,7 +90,7 @@ foreach k {1 3 5 7} {
     set sx [strip 46 8 0.5 $k]
     wire metal1 0.26 $sx [expr {$row_y - 4.6}] $sx $vss_y
 }
-tie 27.0 [expr {$vss_y - 0.3}] 60.0 [expr {$vss_y + 0.3}]
+tie -45.0 [expr {$vss_y - 0.3}] 60.0 [expr {$vss_y + 0.3}]
 
 # M3, diode on d1
 tap 30 1 0.5 0 $row_y
@@ -152,6 +152,82 @@ wire metal6 2.0 58.0 -13.0 70.0 -13.0
 wire metal2 0.3 51.2 $row_y 51.2 -21.5
 stack 2 5 51.2 -21.5
 wire metal5 1.0 51.2 -21.5 66.0 -21.5
+
+# ----------------------------------------------------------------------------
+# Mirror-OTA bias and power-down pull-ups
+# ----------------------------------------------------------------------------
+# PMOS in one n-well on VDD, gates at the bottom. Each drain jogs left of its
+# gate before it drops to the tracks below.
+
+set bx -40.0
+set ia_y   -5.0
+set pdb_y  -6.0
+set bn_y   -7.0
+set gt_y   -8.0
+set go_y   -9.0
+set vdd_y  3.8
+
+foreach {name dx w l gate drain track} {
+    M7  0  2 2    ia  ia    ia
+    M8  4  2 2    ia  bn    bn
+    M12 8  1 0.13 pdb ia    ia
+    M10 12 1 0.13 pdb gtail gt
+    M11 16 1 0.13 pdb gout  go
+} {
+    set x [expr {$bx + $dx}]
+    device $name sg13_lv_pmos $x 0 w $w l $l nf 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0
+    set sx [strip $x 1 $l 1]
+    wire metal1 0.26 $sx [expr {$w / 2.0}] $sx $vdd_y
+    set dx0 [strip $x 1 $l 0]
+    set jog [expr {$x - ($l > 1 ? 1.7 : 0.8)}]
+    tap $x 1 $l 0 0
+    wire metal2 0.3 $dx0 0 $jog 0
+    set gy [expr {-$w / 2.0 - 0.125}]
+    if {$gate eq $drain} {
+        wire metal2 0.28 $jog $gy $x $gy
+        wire metal2 0.3 $jog 0 $jog [set ${track}_y]
+        stack 2 3 $jog [set ${track}_y]
+    } else {
+        wire metal2 0.3 $x [expr {$gy - 0.1}] $x [set ${gate}_y]
+        stack 2 3 $x [set ${gate}_y]
+        if {$name ne "M8"} {
+            wire metal2 0.3 $jog 0 $jog [set ${track}_y]
+            stack 2 3 $jog [set ${track}_y]
+        }
+    }
+}
+
+wire metal3 0.4 [expr {$bx - 1.7}] $ia_y [expr {$bx + 7.2}] $ia_y
+wire metal3 0.4 [expr {$bx + 8}] $pdb_y [expr {$bx + 16}] $pdb_y
+
+rect nwell [expr {$bx - 3.0}] -2.2 [expr {$bx + 18.5}] 4.8
+ntie [expr {$bx - 2.4}] [expr {$vdd_y - 0.3}] [expr {$bx + 17.9}] [expr {$vdd_y + 0.3}]
+
+# M9, the feedback OTAs' tail diode, shares M8's drain column
+set bn_x [expr {$bx + 2.3}]
+device M9 sg13_lv_nmos [expr {$bx + 4}] -14 w 2 l 2 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0
+tap [expr {$bx + 4}] 1 2 0 -14
+wire metal2 0.3 [strip [expr {$bx + 4}] 1 2 0] -14 $bn_x -14
+wire metal2 0.28 $bn_x -12.875 [expr {$bx + 4}] -12.875
+wire metal2 0.3 $bn_x 0 $bn_x -14
+stack 2 3 $bn_x $bn_y
+set sx [strip [expr {$bx + 4}] 1 2 1]
+wire metal1 0.26 $sx -15 $sx $vss_y
+
+# ----------------------------------------------------------------------------
+# Feedback network
+# ----------------------------------------------------------------------------
+# Below Cc, so that Cf's bottom plate joins Cc's in Metal5 on OUT.
+
+set fb_x 60.0
+set fb_y -85.0
+instance xfb tia_fb $fb_x $fb_y
+
+set fb_out_x [expr {$fb_x + 3.2}]
+set fb_pin_y [expr {$fb_y + 28.755}]
+wire metal5 1.0 $fb_out_x $fb_pin_y $fb_out_x -29.5
+wire metal5 1.0 $fb_out_x -29.5 66.0 -29.5
+wire metal1 1.0 58.5 $vss_y 58.5 [expr {$fb_y + 27.1}]
 
 finish tia_core
 quit -noprompt
