@@ -9,10 +9,13 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := acm_amp acm_tail acm_out ota_miller tia_fb tia_core tia_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN    := acm_amp acm_tail acm_out tia_fb tia_core
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist check test signoff pending clean
+.PHONY: all netlist layout check test rules rules-test signoff pending clean
 
 all: netlist
 	@for bench in dc ac encoder; do \
@@ -34,21 +37,70 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# Each drawn cell is one Magic run in build/layout, children first, since a
+# parent reads its children's .mag files there. Magic goes on after a Tcl
+# error, so its log is searched for one. The GDS then gets EXTBlock over its
+# rppd bodies, which LVS needs.
+
+layout: build/layout/tia_core.fixed.gds
+
+build/layout/tia_core.fixed.gds: $(wildcard layout/*.tcl) scripts/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	@for cell in $(DRAWN); do \
+	  echo "magic $$cell"; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/$$cell.tcl < /dev/null > $$cell.log 2>&1) || exit 1; \
+	  if grep -q "Error" build/layout/$$cell.log; then \
+	    grep "Error" build/layout/$$cell.log; exit 1; fi; \
+	  test -s build/layout/$$cell.gds || { echo "no GDS of $$cell"; exit 1; }; \
+	done
+	$(PYTHON) scripts/extblock.py build/layout/tia_core.gds $@
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
 test: netlist
 	tclsh tests/run.tcl
 
-signoff: netlist
+# The rule script reads the core before EXTBlock is added, which neither rule
+# looks at.
+
+rules: layout
+	$(PYTHON) scripts/layout_rules.py build/layout/tia_core.gds tia_core
+
+rules-test:
+	$(PYTHON) tests/layout_rules_test.py
+
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: netlist test
+check: netlist test rules-test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	  $(MAKE) --no-print-directory rules || status=1; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+# Outside CI. Only the spec check is run, because this configuration cannot
+# include the locked limits that the lock check asks for. The report is
+# written whatever the verdict, and the target then fails with signoff.
+
+.PHONY: crossings
+
+crossings: netlist
+	tclsh crossings/report_test.tcl
+	@status=0; \
+	  signoff run crossings/crossings.toml --only spec --out build/crossings/run -j 4 || status=$$?; \
+	  tclsh crossings/report.tcl build/crossings/run doc/crossings.rst || exit 1; \
+	  exit $$status

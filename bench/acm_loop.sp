@@ -11,6 +11,8 @@
 .param rdo=400
 .param ido=150u
 
+.include mirror_fixture.inc
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 vpd pd 0 0
@@ -19,16 +21,13 @@ vpd pd 0 0
 * acm_tail, loaded by a replica of the input pair
 * ----------------------------------------------------------------------------
 
-ibt vdd bnt 1u
-rbt vdd bnt 100meg
-xbt bnt bnt vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbt vdd vss bnt bench_bias
 it xt vss 1u
 rt xt vss 100meg
 xtail vdd vss xt dt drvt gatet bnt pd acm_tail
 vpt drvt gatet dc 0 ac 1
 ipt 0 drvt dc 0 ac 0
-xpa vss vcm dt dt sg13_lv_pmos w=300u l=0.3u ng=30 m=1
-xpb vss vcm dt dt sg13_lv_pmos w=300u l=0.3u ng=30 m=1
+xpair vss vcm dt pair_replica
 vcm vcm 0 {vtail_cm}
 
 * ----------------------------------------------------------------------------
@@ -38,9 +37,7 @@ vcm vcm 0 {vtail_cm}
 * looks into about 400 Ohm, which rdo stands for. Each source is set ido*rdo
 * below the output voltage to hold D itself at that voltage.
 
-ibl vdd bnl 1u
-rbl vdd bnl 100meg
-xbl bnl bnl vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbl vdd vss bnl bench_bias
 il xl vss 1u
 rl xl vss 100meg
 xlow vdd vss xl dl drvl gatel bnl pd acm_out
@@ -50,9 +47,7 @@ rdl dl sl {rdo}
 vdl sl 0 {vout_lo-ido*rdo}
 cdl dl 0 5p
 
-ibh vdd bnh 1u
-rbh vdd bnh 100meg
-xbh bnh bnh vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
+xbh vdd vss bnh bench_bias
 ih xh vss 1u
 rh xh vss 100meg
 xhigh vdd vss xh dh drvh gateh bnh pd acm_out
@@ -63,6 +58,7 @@ vdh sh 0 {vout_hi-ido*rdo}
 cdh dh 0 5p
 
 .control
+.include tian.inc
 save v(dt) v(xtail.y) v(gatet) v(drvt) i(vpt)
 save v(dl) v(xlow.y) v(gatel) v(drvl) i(vpl)
 save v(dh) v(xhigh.y) v(gateh) v(drvh) i(vph)
@@ -77,10 +73,13 @@ let vsd_high  = v(xhigh.y) - v(dh)
 let gate_high = v(gateh)
 
 * voltage injection
+alter @vpt[acmag] = 1
+alter @vpl[acmag] = 1
+alter @vph[acmag] = 1
+alter @ipt[acmag] = 0
+alter @ipl[acmag] = 0
+alter @iph[acmag] = 0
 ac dec 50 1k 1g
-let tv_tail = -v(drvt)/v(gatet)
-let tv_low  = -v(drvl)/v(gatel)
-let tv_high = -v(drvh)/v(gateh)
 
 * current injection
 alter @vpt[acmag] = 0
@@ -90,14 +89,11 @@ alter @ipt[acmag] = 1
 alter @ipl[acmag] = 1
 alter @iph[acmag] = 1
 ac dec 50 1k 1g
-let ti_tail = (1 - i(vpt))/i(vpt)
-let ti_low  = (1 - i(vpl))/i(vpl)
-let ti_high = (1 - i(vph))/i(vph)
 
 * loop gain
-let t_tail = (ac1.tv_tail*ti_tail - 1)/(ac1.tv_tail + ti_tail + 2)
-let t_low  = (ac1.tv_low*ti_low - 1)/(ac1.tv_low + ti_low + 2)
-let t_high = (ac1.tv_high*ti_high - 1)/(ac1.tv_high + ti_high + 2)
+let t_tail = tian(ac1.v(drvt), ac1.v(gatet), ac1.i(vpt), ac2.v(drvt), ac2.v(gatet), ac2.i(vpt))
+let t_low  = tian(ac1.v(drvl), ac1.v(gatel), ac1.i(vpl), ac2.v(drvl), ac2.v(gatel), ac2.i(vpl))
+let t_high = tian(ac1.v(drvh), ac1.v(gateh), ac1.i(vph), ac2.v(drvh), ac2.v(gateh), ac2.i(vph))
 let mag_tail = mag(t_tail)
 let mag_low  = mag(t_low)
 let mag_high = mag(t_high)

@@ -5,19 +5,12 @@
 .param vtail_cm=0.3
 .param vout_fs=0.75
 
+.include mirror_fixture.inc
+
 vdd vdd 0 {vdd}
 vss vss 0 0
-
-* ----------------------------------------------------------------------------
-* Bench bias
-* ----------------------------------------------------------------------------
-* The feedback OTAs' tail diode as in ota_miller, fed from a 1 uA bench source
-* with 100 MOhm in parallel.
-
-ibn vdd bn 1u
-rbn vdd bn 100meg
-xnb bn bn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 vpd pd 0 0
+xbn vdd vss bn bench_bias
 
 * ----------------------------------------------------------------------------
 * acm_tail, loaded by the input pair
@@ -28,8 +21,7 @@ it xtm vss 1u
 rt xtm vss 100meg
 xtail vdd vss xt dt gtail gtail bn pd acm_tail
 vdt dt dtl 0
-xpa vss vcm dtl dtl sg13_lv_pmos w=300u l=0.3u ng=30 m=1
-xpb vss vcm dtl dtl sg13_lv_pmos w=300u l=0.3u ng=30 m=1
+xpair vss vcm dtl pair_replica
 vcm vcm 0 {vtail_cm}
 
 * ----------------------------------------------------------------------------

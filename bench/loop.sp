@@ -16,24 +16,26 @@ xdut vdd vss ibias vref in fb out pd pelora_tia_open
 * ----------------------------------------------------------------------------
 * Tian probe
 * ----------------------------------------------------------------------------
-* T = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2)), v = V(FB), i = I(vprobe), run 1 voltage, 2 current
 
 vprobe fb in dc 0 ac 1
 iprobe 0 fb dc 0 ac 0
 
-.save v(fb) i(vprobe)
+.save v(fb) v(in) i(vprobe)
 
 .control
+.include tian.inc
 
 * ----------------------------------------------------------------------------
 * Dark
 * ----------------------------------------------------------------------------
 
+alter vprobe ac = 1
+alter iprobe ac = 0
 ac dec 50 10 1g
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 50 10 1g
-let loop_gain = -1/(1 - 1/(2*(ac1.vprobe#branch*ac2.v(fb) - ac1.v(fb)*ac2.vprobe#branch) + ac1.v(fb) + ac2.vprobe#branch))
+let loop_gain = tian(ac1.v(fb), ac1.v(in), ac1.i(vprobe), ac2.v(fb), ac2.v(in), ac2.i(vprobe))
 let loop_db   = db(loop_gain)
 let loop_deg  = 180/pi*cph(loop_gain)
 meas ac f_cross_hz when loop_db = 0 fall=1
@@ -53,7 +55,7 @@ ac dec 50 10 1g
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 50 10 1g
-let loop_gain = -1/(1 - 1/(2*(ac3.vprobe#branch*ac4.v(fb) - ac3.v(fb)*ac4.vprobe#branch) + ac3.v(fb) + ac4.vprobe#branch))
+let loop_gain = tian(ac3.v(fb), ac3.v(in), ac3.i(vprobe), ac4.v(fb), ac4.v(in), ac4.i(vprobe))
 let loop_db   = db(loop_gain)
 let loop_deg  = 180/pi*cph(loop_gain)
 meas ac f_cross_hz when loop_db = 0 fall=1

@@ -121,6 +121,31 @@ named.
        V(OUT) - V(IN) over the change of its current
      - rows zt_error and yield_ss_cold. Own test cases dc_gain, dc_first,
        dc_last and dc_follower
+   * - CR1
+     - the locked corners never cross the processes, the supply and the
+       temperature, or the passives against the transistors, so a block
+       that fails at sf or fs at 1.0 V, at ff and 105 C at 1.0 V, or with
+       its passives skewed against the transistors would pass CI
+     - medium
+     - the crossings run holds every row of dc, ac, loop, noise, acm_loop
+       and startup at seven crossings, outside CI
+     - `make crossings`, every row met at every crossing: phase_margin
+       55.2 deg at ff_hot_1v0, bandwidth 2.50 MHz at ff_wcs_hot_1v32,
+       zt_error 0.31% at sf_hot_1v0, noise 1.02 nA at ff_hot_1v0,
+       tail_loop 61.3 and out_loop 63.0 deg and startup 1.24 us at
+       ss_bcs_cold_1v0, where the powered-down operating point converged
+       only by ngspice's transient fallback
+   * - CR2
+     - acm_amp's NMOS pair sits near its VDSAT (DR1), and a skewed process
+       at 1.0 V can push it further into the linear region, where the
+       copy error grows
+     - medium
+     - none to the circuit. The crossing with the least pair margin is
+       found from the nominal copy runs and carries a 40-sample copy run
+     - `make crossings`: the pair runs 77 mV into the linear region at
+       fs_hot_1v0 in both mirrors (VDS 69 mV against VDSAT 146 mV), 47 mV
+       at ff_hot_1v0 and 24 mV at fs_cold_1v0. The copy error sigma over
+       40 samples at fs_hot_1v0 is 2.00% (tail) and 1.99% (second stage)
 
 2. Checks run once
 ------------------

@@ -65,6 +65,16 @@ proc inline {path} {
 proc build_deck {name case kit} {
     global root cases scratch
     set bench [inline [file join $root bench [dict get $case bench].sp]]
+
+    # replacements, made at once so that two can swap
+    set pairs [dict get $case replace]
+    foreach {old new} $pairs {
+        if {[string first $old $bench] < 0} {
+            error "no \"$old\" in [dict get $case bench].sp"
+        }
+    }
+    set bench [string map $pairs $bench]
+
     set deck [list "* $name  known-answer case of [dict get $case bench].sp"]
     lappend deck ".param vdd=1.2" ".temp 27"
     if {[regexp -nocase {sg13_lv_|rppd|cap_cmim|cparasitic} $bench]} {
@@ -126,7 +136,7 @@ proc simulate {deck} {
 # ----------------------------------------------------------------------------
 
 proc load_case {path} {
-    set case [dict create bench "" standin {} expect {} missing {}]
+    set case [dict create bench "" standin {} replace {} expect {} missing {}]
     foreach line [split [read_text $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
@@ -134,6 +144,12 @@ proc load_case {path} {
         switch -- [lindex $words 0] {
             bench   { dict set case bench [lindex $words 1] }
             standin { dict lappend case standin {*}[lrange $words 1 end] }
+            replace {
+                if {![regexp {^replace\s+(.+?)\s+\|\s+(.+)$} $line -> old new]} {
+                    error "bad replace line: $line"
+                }
+                dict lappend case replace $old $new
+            }
             expect  {
                 lassign $words -> key value tolerance
                 if {![string is double -strict $value]
@@ -211,6 +227,7 @@ set failed 0
 set names [lsort [lmap path [glob -nocomplain -directory $cases *.case] {
     file rootname [file tail $path]
 }]]
+if {$argc > 0} { set names $argv }
 if {$names eq ""} {
     puts "FAIL no cases in $cases"
     incr failed

@@ -1,0 +1,12 @@
+* tia_loop45.spice  Open front end stand-in, 45 degrees of margin
+* ============================================================================
+* A gain of 1000 with its pole at 1130.44 Hz drives the 100 kOhm feedback
+* resistor into the photodiode's 2 pF and 1 GOhm, the second pole.
+
+.subckt pelora_tia_open VDD VSS IBIAS VREF INN FB OUT PD
+eamp  amp  VSS VREF INN 1000
+rpole amp  pole 1k
+cpole pole VSS  140.79n
+eout  OUT  VSS  pole VSS 1
+rfb   OUT  FB   100k
+.ends pelora_tia_open

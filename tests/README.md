@@ -4,7 +4,7 @@
 
 The figures of the benches in `bench/` are computed by control-language code in the decks. This code is tested on known inputs by `tclsh tests/run.tcl` (also run by `make test`). For every case the runner reads the bench deck and inlines the files that it includes. Includes of the product netlists (`spice/` and `build/xschem/`) are dropped, and a stand-in for the instantiated cells is placed in front of the bench text. The stand-ins are small subcircuits of ideal R, L, C, E, F, G and H elements with the ports of the product cells, so every figure has a closed-form answer. The deck also receives `.param vdd=1.2` and `.temp 27`. The kit model libraries (`mos_tt`, `res_typ`, `cap_typ`) are added when the bench itself places kit devices.
 
-Each deck is run as `ngspice -b` in `build/tests/`, with the kit's `.spiceinit` and `set num_threads=1`, and a 300 s time-out. Every `name = value` line of the output is taken as a figure. A name printed twice must meet its expected value both times.
+Each deck is run as `ngspice -b` in `build/tests/`, with the kit's `.spiceinit` and `set num_threads=1`, and a 300 s time-out. Every `name = value` line of the output is taken as a figure. A name printed twice must meet its expected value both times. Cases named on the command line (`tclsh tests/run.tcl loop_45 loop_60`) run alone.
 
 ## 2. Case files
 
@@ -14,10 +14,11 @@ A case is a file `tests/cases/NAME.case` with one statement a line.
 |---------------------------------|-----------------------------------------------------------|
 | `bench NAME`                    | Deck `bench/NAME.sp`                                      |
 | `standin FILE ...`              | Stand-in files from `tests/cases/`, placed before the deck |
+| `replace OLD \| NEW`            | Text OLD of the inlined deck becomes NEW                  |
 | `expect FIGURE VALUE TOLERANCE` | The figure must be printed within the absolute tolerance  |
 | `missing FIGURE`                | The figure must not be printed, or ngspice must fail      |
 
-An `expect` fails when ngspice exits with an error, even if the value is right. A missing ngspice, `timeout` or `PDK_ROOT`, a missing file, a deck that does not parse and a time-out fail the case in every form.
+All `replace` lines of a case are applied at once, so two of them can swap a pair of texts, and an OLD that does not occur is a runner error. An `expect` fails when ngspice exits with an error, even if the value is right. A missing ngspice, `timeout` or `PDK_ROOT`, a missing file, a deck that does not parse and a time-out fail the case in every form.
 
 ## 3. Results
 
@@ -31,42 +32,52 @@ The runner prints one line per case and closes with `tests: N passed, M failed`.
 
 ## 4. Cases
 
-The cases and their stand-ins are listed in the table below. Where a bench picks the worst of several values, one stand-in puts the worst value first and another puts it last.
+The cases and their stand-ins are listed in the table below. Where a bench picks the worst of several values, one stand-in puts the worst value first and another puts it last. The loop cases hold the Tian probe's shared control lines (`bench/tian.inc`) in both benches that use them. A loop of known margin must read within 0.05 degrees, and a pair of runs in the other order, or with one injection at zero, must give no margin at all.
 
-| Case               | Stand-in                     | Known answer                                                           |
-|--------------------|------------------------------|------------------------------------------------------------------------|
-| `dc_gain`          | `tia_gain`                   | Gain 100: `zt_error_pct` 0.9902, `rf_kohm` 100, both output levels     |
-| `dc_first`         | `tia_first`                  | Worst chord at the first point (gain 50 there): 1.9610                 |
-| `dc_last`          | `tia_last`                   | Worst chord at the last point: 0.2146                                  |
-| `dc_rising`        | `tia_rising`                 | Positive error: 1.0102 with `rf_kohm` 99                               |
-| `dc_follower`      | `tia_follower`               | Gain 1, large input swing: 50.0025 with `rf_kohm` 100                  |
-| `dc_open`          | `tia_open`                   | OUT floating: no `zt_error_pct`                                        |
-| `dc_short`         | `tia_short`                  | No operating point: no `zt_error_pct`                                  |
-| `encoder_gain`     | `tia_gain`                   | `step_error_pct` 0.9902, `rf_kohm` 100                                 |
-| `encoder_rising`   | `tia_rising`                 | Positive error: 1.0102                                                 |
-| `encoder_slow`     | `tia_slow`                   | 400 ns pole, unsettled step in the windows: 1.7809                     |
-| `encoder_follower` | `tia_follower`               | Gain 1: 50.0025 with `rf_kohm` 100                                     |
-| `encoder_open`     | `tia_open`                   | OUT floating: no `step_error_pct`                                      |
-| `encoder_short`    | `tia_short`                  | No operating point: no `step_error_pct`                                |
-| `copy_plus`        | `tail_plus`, `out_minus`     | Copy errors +2 and -2 %, offsets +2 and -3 mV, probe voltages          |
-| `copy_minus`       | `tail_minus`, `out_plus`     | Copy errors -2 and +2 %, offsets -2 and +3 mV                          |
-| `copy_open`        | `tail_open`, `out_minus`     | X unconnected: no `tail_error_pct`, output mirror still -2 %           |
-| `ac_pole`          | `tia_pole`                   | 2 MHz pole: `bw_mhz` 1.9953, no peaking, 100 kOhm                      |
-| `ac_peak`          | `tia_peak`                   | Q = 1 at 1 MHz: `bw_mhz` 1.2712, peaking 1.249 dB                      |
-| `ac_flat`          | `tia_flat`                   | No 3 dB point: no `bw_mhz`                                             |
-| `ac_open`          | `tia_open`                   | OUT floating: no `bw_mhz`                                              |
-| `yield_wide`       | `tia_wide`                   | 4 MHz pole, no error: `yield_bw_mhz` 3.9905, `meets` 1                 |
-| `yield_pole`       | `tia_pole`                   | 2 MHz pole: 1.9953 MHz, `meets` 0                                      |
-| `yield_gain`       | `tia_gain`                   | Gain 100: error 0.9902, closed-loop pole 80.18 MHz, `meets` 0          |
-| `yield_flat`       | `tia_flat`                   | No 3 dB point: `yield_bw_mhz` 0, `meets` 0                             |
-| `yield_follower`   | `tia_follower`               | Gain 1, large input swing: 50.0025                                     |
-| `noise_resistor`   | `tia_quiet`                  | 4kT/R of 100 kOhm and 1 GOhm over 1 kHz to 2 MHz: 0.5757 nA            |
-| `supply_load`      | `tia_supply`                 | 100 uA active, 1 uA powered down, plus 1.007 uA into IBIAS             |
-| `startup_wake`     | `tia_wake`                   | 1 us pole released at 5 us: `settle_us` 4.82                           |
-| `startup_stuck`    | `tia_stuck`                  | 1 s pole, never wakes: 1000                                            |
-| `startup_nopd`     | `tia_nopd`                   | PD ignored, high before the release: 1000                              |
-| `startup_open`     | `tia_open`                   | OUT floating: 1000                                                     |
-| `startup_dead`     | `tia_dead`                   | OUT held at 0 V: 1000                                                  |
+| Case                  | Stand-in                    | Known answer                                                                  |
+|-----------------------|-----------------------------|-------------------------------------------------------------------------------|
+| `dc_gain`             | `tia_gain`                  | Gain 100: `zt_error_pct` 0.9902, `rf_kohm` 100, both output levels            |
+| `dc_first`            | `tia_first`                 | Worst chord at the first point (gain 50 there): 1.9610                        |
+| `dc_last`             | `tia_last`                  | Worst chord at the last point: 0.2146                                         |
+| `dc_rising`           | `tia_rising`                | Positive error: 1.0102 with `rf_kohm` 99                                      |
+| `dc_follower`         | `tia_follower`              | Gain 1, large input swing: 50.0025 with `rf_kohm` 100                         |
+| `dc_open`             | `tia_open`                  | OUT floating: no `zt_error_pct`                                               |
+| `dc_short`            | `tia_short`                 | No operating point: no `zt_error_pct`                                         |
+| `encoder_gain`        | `tia_gain`                  | `step_error_pct` 0.9902, `rf_kohm` 100                                        |
+| `encoder_rising`      | `tia_rising`                | Positive error: 1.0102                                                        |
+| `encoder_slow`        | `tia_slow`                  | 400 ns pole, unsettled step in the windows: 1.7809                            |
+| `encoder_follower`    | `tia_follower`              | Gain 1: 50.0025 with `rf_kohm` 100                                            |
+| `encoder_open`        | `tia_open`                  | OUT floating: no `step_error_pct`                                             |
+| `encoder_short`       | `tia_short`                 | No operating point: no `step_error_pct`                                       |
+| `copy_plus`           | `tail_plus`, `out_minus`    | Copy errors +2 and -2 %, offsets +2 and -3 mV, probe voltages                 |
+| `copy_minus`          | `tail_minus`, `out_plus`    | Copy errors -2 and +2 %, offsets -2 and +3 mV                                 |
+| `copy_open`           | `tail_open`, `out_minus`    | X unconnected: no `tail_error_pct`, output mirror still -2 %                  |
+| `ac_pole`             | `tia_pole`                  | 2 MHz pole: `bw_mhz` 1.9953, no peaking, 100 kOhm                             |
+| `ac_peak`             | `tia_peak`                  | Q = 1 at 1 MHz: `bw_mhz` 1.2712, peaking 1.249 dB                             |
+| `ac_flat`             | `tia_flat`                  | No 3 dB point: no `bw_mhz`                                                    |
+| `ac_open`             | `tia_open`                  | OUT floating: no `bw_mhz`                                                     |
+| `yield_wide`          | `tia_wide`                  | 4 MHz pole, no error: `yield_bw_mhz` 3.9905, `meets` 1                        |
+| `yield_pole`          | `tia_pole`                  | 2 MHz pole: 1.9953 MHz, `meets` 0                                             |
+| `yield_gain`          | `tia_gain`                  | Gain 100: error 0.9902, closed-loop pole 80.18 MHz, `meets` 0                 |
+| `yield_flat`          | `tia_flat`                  | No 3 dB point: `yield_bw_mhz` 0, `meets` 0                                    |
+| `yield_follower`      | `tia_follower`              | Gain 1, large input swing: 50.0025                                            |
+| `noise_resistor`      | `tia_quiet`                 | 4kT/R of 100 kOhm and 1 GOhm over 1 kHz to 2 MHz: 0.5757 nA                   |
+| `supply_load`         | `tia_supply`                | 100 uA active, 1 uA powered down, plus 1.007 uA into IBIAS                    |
+| `startup_wake`        | `tia_wake`                  | 1 us pole released at 5 us: `settle_us` 4.82                                  |
+| `startup_stuck`       | `tia_stuck`                 | 1 s pole, never wakes: 1000                                                   |
+| `startup_nopd`        | `tia_nopd`                  | PD ignored, high before the release: 1000                                     |
+| `startup_open`        | `tia_open`                  | OUT floating: 1000                                                            |
+| `startup_dead`        | `tia_dead`                  | OUT held at 0 V: 1000                                                         |
+| `loop_45`             | `tia_loop45`                | Gain 1000, poles at 1130.44 Hz and 795.854 kHz: 44.9996 deg at 798.124 kHz    |
+| `loop_60`             | `tia_loop60`                | First pole at 532.398 Hz: 59.9999 deg at 460.715 kHz                          |
+| `loop_reversed`       | `tia_loop60`                | Current injection run first: no `pm_deg`                                      |
+| `loop_no_current`     | `tia_loop60`                | Current injection at zero: no `pm_deg`                                        |
+| `loop_no_voltage`     | `tia_loop60`                | Voltage injection at zero: no `pm_deg`                                        |
+| `acm_loop_45`         | `tail_loop45`, `out_loop60` | Tail 44.9998 deg at 5.32025 MHz, both output loops 59.9999 deg at 3.07113 MHz |
+| `acm_loop_60`         | `tail_loop60`, `out_loop45` | The same loops the other way round                                            |
+| `acm_loop_reversed`   | `tail_loop45`, `out_loop60` | Current injection run first: no `tail_pm_deg`, no `out_pm_deg`                |
+| `acm_loop_no_current` | `tail_loop45`, `out_loop60` | Tail current injection at zero: no `tail_pm_deg`, output loops 59.9999 deg    |
+| `acm_loop_no_voltage` | `tail_loop45`, `out_loop60` | Output voltage injections at zero: no `out_pm_deg`, tail 44.9998 deg          |
 
 Each derived value is explained in a comment at the top of its case file.
 
@@ -78,6 +89,114 @@ The following cases are listed in `misses.txt` because they show a fault of the 
 |--------------------|-----------------------------------------------------------------------------------------|
 | `dc_open`          | A floating OUT gives `zt_error_pct` = 100 from the transient-op fallback instead of no figure |
 | `encoder_open`     | A floating OUT gives `step_error_pct` = 100 in the same way                              |
-| `startup_dead`     | The final value comes from the same dead DC point, so a dead OUT reads `settle_us` = -5  |
 
-The loop and acm_loop benches have no cases, and the `rf_in_pa` figure of the noise bench is not tested because it reads device names inside the product netlist.
+## 6. Layout rules
+
+`scripts/layout_rules.py GDS [CELL]` measures two rules of the kit on its own, on the flattened cell (the top cell by default): LU.b and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. It prints one line `RULE violations = N` for each rule and exits with 1 when any count is not zero. A missing or unreadable file, a missing cell, several top cells with none named, an interpreter without `klayout.db` and a cell without Activ or Metal1 are refused with status 2, and then no count is printed. `make rules` runs the script on `build/layout/tia_core.gds`, and `make rules-test` runs its tests (`tests/layout_rules_test.py`).
+
+The shapes are read from the drawing layers of the kit's layer table.
+
+| Layer       | GDS    | Layer     | GDS     |
+|-------------|--------|-----------|---------|
+| Activ       | 1/0    | Metal1    | 8/0     |
+| Cont        | 6/0    | Metal2    | 10/0    |
+| nSD.block   | 7/21   | Metal3    | 30/0    |
+| pSD         | 14/0   | Metal4    | 50/0    |
+| IND         | 27/0   | Metal5    | 67/0    |
+| NWell       | 31/0   | TopMetal2 | 134/0   |
+| PWell.block | 46/21  | DigiSub   | 60/0    |
+
+An N+ area is Activ outside pSD and nSD.block that lies in PWell, which is the cell's extent outside NWell and PWell.block with the DigiSub outline cut out, as in the kit's deck. A substrate tie is pSD Activ in PWell that holds a contact. The ties are grown by a 256-sided polygon inscribed in a 20 um circle, and each N+ area with any part outside that reach counts as one LU.b violation. The kit's deck passes an area that comes within 20 um of a tie at any one point and takes pSD Activ without a contact as a tie, so this measurement is the stricter one.
+
+The wide part of a line is what remains after shrinking it by half the width limit and growing it back, so a line exactly at the limit is not wide. A violation is an edge of the layer that faces an edge of a wide part closer than the space, with a projected run above the run limit. Markers that touch are counted once, and TopMetal2 inside IND is never taken as wide. The check runs without shielding, because the edges of the wide parts lie on the lines' own edges and would hide every pair. The kit's own deck, run by hand through the kit's KLayout DRC runner (KLayout 0.30.12), flagged none of the cases `m1_wide_021`, `metal_023`, `m3_wide_050` and `tm2_wide_490` below.
+
+The limits are those of the kit's rules, as the following table gives them.
+
+| Rule         | Layer              | Wider than | Run above | Space at least |
+|--------------|--------------------|------------|-----------|----------------|
+| M1.e         | Metal1             | 0.30 um    | 1 um      | 0.22 um        |
+| M1.f         | Metal1             | 10 um      | 10 um     | 0.60 um        |
+| M2.e to M5.e | Metal2 to Metal5   | 0.39 um    | 1 um      | 0.24 um        |
+| M2.f to M5.f | Metal2 to Metal5   | 10 um      | 10 um     | 0.60 um        |
+| TM2.bR       | TopMetal2          | 5 um       | 50 um     | 5 um           |
+
+LU.b allows at most 20 um from every part of an N+ area to a substrate tie.
+
+## 7. Layout rule cases
+
+A case is a file `tests/cases/layout_rules/NAME.case` with one statement a line. The runner writes its GDS with `klayout.db` to `build/tests/layout_rules/` (dbu 1 nm, one top cell `test`) and runs the script on it with the same interpreter and a 300 s time-out.
+
+| Statement                 | Meaning                                                                      |
+|---------------------------|------------------------------------------------------------------------------|
+| `box LAYER X1 Y1 X2 Y2`   | Rectangle in um on a layer of the table above                                |
+| `child DX DY`             | Later boxes go into one subcell, placed at DX DY                             |
+| `cell NAME`               | Cell name passed to the script                                               |
+| `input missing`           | No file is written                                                           |
+| `input garbled`           | A line of text is written in place of the GDS                                |
+| `input truncated`         | The GDS is cut off after half its length                                     |
+| `expect RULE COUNT`       | The rule must print this count (every other rule must print 0)               |
+| `status CODE`             | Exit status of the script                                                    |
+| `refusal TEXT`            | With status 2, the error must contain TEXT, and no count may be printed      |
+
+Every rule line must be printed exactly once, unless the case is refused. A statement that does not parse, a case without a status and a status that does not match the expected counts fail. The runner prints one line per case as in section 3, closes with `rules: N passed, M failed`, and exits with 1 when a case fails that is not listed in `tests/cases/layout_rules/misses.txt`. No case is listed there.
+
+The cases and their known answers are listed in the table below. Each distance is explained in a comment at the top of its case file, and every case that is not refused carries a substrate tie with a Metal1 pad, so that the required layers are present.
+
+| Case                   | Layout                                                                      | Known answer     |
+|------------------------|-----------------------------------------------------------------------------|------------------|
+| `lu_tie_near`          | Far edge of a 2 um N+ area 19.9 um from a tie                               | pass             |
+| `lu_tie_far`           | The same at 20.1 um (near edge 18.1 um)                                     | LU.b 1           |
+| `lu_diagonal_near`     | Farthest N+ corner 19.898 um from the tie's corner, on the diagonal         | pass             |
+| `lu_diagonal_far`      | The same at 20.103 um, which a square reach would pass                      | LU.b 1           |
+| `lu_long_area`         | 30 um N+ area with a tie 0.1 um beyond one end                              | LU.b 1           |
+| `lu_two_sides`         | One tie, N+ areas at 19.9 um on the left and 20.1 um on the right           | LU.b 1           |
+| `lu_two_sides_swapped` | The same with the sides swapped                                             | LU.b 1           |
+| `lu_nwell`             | N+ area inside NWell, no tie at all                                         | pass             |
+| `lu_no_contact`        | pSD Activ 3 um away without a contact                                       | LU.b 1           |
+| `lu_child_tie`         | Tie in a placed subcell, 19.9 um only after the placement                   | pass             |
+| `m1_wide_021`          | 0.5 um Metal1 lines 0.21 um apart over a run of 1.1 um                      | M1.e 1           |
+| `m1_wide_023`          | The same at 0.23 um                                                         | pass             |
+| `m1_narrow_018`        | Lines exactly 0.30 um wide, 0.18 um apart over 5 um                         | pass             |
+| `m1_width_031`         | The same with one line 0.31 um wide                                         | M1.e 1           |
+| `m1_wide_narrow`       | Wide line left, 0.2 um line right, 0.2 um apart                             | M1.e 1           |
+| `m1_narrow_wide`       | The same with the sides swapped                                             | M1.e 1           |
+| `m1_run_100`           | Wide lines 0.2 um apart over a run of exactly 1 um                          | pass             |
+| `m1_notch`             | One U-shaped line, 0.5 um arms 0.21 um apart                                | M1.e 1           |
+| `m1_wide_10um`         | 10.5 um Metal1 lines 0.5 um apart over 12 um                                | M1.f 1           |
+| `m2_width_039`         | Metal2 lines exactly 0.39 um wide, 0.21 um apart                            | pass             |
+| `m2_width_040`         | The same with one line 0.40 um wide                                         | M2.e 1           |
+| `metal_023`            | 0.5 um pairs 0.23 um apart over 1.1 um on Metal1 to Metal5                  | M2.e to M5.e 1   |
+| `m3_wide_050`          | 10.5 um Metal3 lines 0.5 um apart over 12 um                                | M3.f 1           |
+| `m3_wide_061`          | The same at 0.61 um                                                         | pass             |
+| `m3_short_run`         | The same at 0.5 um over a run of 9.5 um                                     | pass             |
+| `m3_width_10um`        | Lines exactly 10 um wide, 0.5 um apart over 12 um                           | pass             |
+| `tm2_wide_490`         | 6 um TopMetal2 lines 4.9 um apart over 58 um                                | TM2.bR 1         |
+| `tm2_wide_510`         | The same at 5.1 um                                                          | pass             |
+| `tm2_run_50`           | The same at 4.9 um over a run of exactly 50 um                              | pass             |
+| `tm2_inductor`         | `tm2_wide_490` inside IND                                                   | pass             |
+| `refuse_missing_file`  | No file                                                                     | status 2         |
+| `refuse_garbled`       | Text in place of GDS                                                        | status 2         |
+| `refuse_truncated`     | GDS of `m1_wide_021` cut off halfway                                        | status 2         |
+| `refuse_no_activ`      | Metal1 only                                                                 | status 2         |
+| `refuse_no_metal1`     | Activ only                                                                  | status 2         |
+| `refuse_no_cell`       | Cell `nocell` named                                                         | status 2         |
+
+## 8. Crossings report
+
+`crossings/report.tcl` turns the crossings run (`make crossings`) into its generated document. `tclsh crossings/report_test.tcl`, which `make crossings` runs first, feeds it a two-crossing run made of `tests/cases/crossings/` (`config.toml`, `report.json`, `values.csv`), each case with its own edits of those files. The script must either write the table rows listed below or fail.
+
+| Case                | Edit                                                      | Known answer                                                       |
+|---------------------|-----------------------------------------------------------|--------------------------------------------------------------------|
+| `known_answer`      | none                                                      | Worst of two prints in both orders, margins 20, -10, -20 and 10 mV |
+| `miss`              | `phase_margin` 48 at `b_hot`, failed by signoff           | Listed as a miss, 48.0 against at least 50                         |
+| `no_figure`         | `startup` missing at `b_hot`, failed by signoff           | `none` in the table and a miss with no figure                      |
+| `sigma_miss`        | `copy_tail` sigma 3.5, failed by signoff                  | Listed as a miss and as missed in the sigma table                  |
+| `missed_but_passed` | `phase_margin` 48 at `b_hot`, passed by signoff           | Fails                                                              |
+| `failed_but_met`    | `zt_error` failed by signoff, every figure met            | Fails                                                              |
+| `other_crossing`    | Output pair margin -30 mV at `a_cold`, sampled at `b_hot` | Fails                                                              |
+| `no_report`         | No `report.json`                                          | Fails                                                              |
+| `no_spec_check`     | No spec check in `report.json`                            | Fails                                                              |
+| `no_values`         | No `values.csv`                                           | Fails                                                              |
+| `garbled_values`    | Text in place of a figure                                 | Fails                                                              |
+| `no_pair_vdsat`     | A pair VDSAT missing at `a_cold`                          | Fails                                                              |
+| `no_sigma`          | The `copy_tail` sigma missing                             | Fails                                                              |
