@@ -183,7 +183,10 @@ def measure(path, cell_name):
 
     for rule, violations in results:
         print(f"{rule} violations = {violations}")
-    return any(violations for _, violations in results)
+    failed = [rule for rule, violations in results if violations]
+    if failed:
+        print(f"rules not met: {' '.join(failed)}")
+    return bool(failed)
 
 
 def main():
