@@ -35,10 +35,14 @@ proc tap {x nf l k y} {
 }
 
 # A drawn cell of the project, read from its .mag in the run folder
+# Every cell below it is read at once, because writeall would otherwise
+# rewrite the ones not read yet at half their scale.
 proc instance {name cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $name
+    select top cell
+    expand
 }
 
 proc rect {layer x1 y1 x2 y2} {

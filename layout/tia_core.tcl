@@ -160,11 +160,11 @@ wire metal5 1.0 51.2 -21.5 66.0 -21.5
 # gate before it drops to the tracks below.
 
 set bx -40.0
-set ia_y   -5.0
-set pdb_y  -6.0
-set bn_y   -7.0
-set gt_y   -8.0
-set go_y   -9.0
+set bn_y   -5.0
+set gt_y   -6.0
+set go_y   -7.0
+set ia_y   -8.0
+set pdb_y  -9.0
 set vdd_y  3.8
 
 foreach {name dx w l gate drain track} {
@@ -197,8 +197,8 @@ foreach {name dx w l gate drain track} {
     }
 }
 
-wire metal3 0.4 [expr {$bx - 1.7}] $ia_y [expr {$bx + 7.2}] $ia_y
-wire metal3 0.4 [expr {$bx + 8}] $pdb_y [expr {$bx + 16}] $pdb_y
+wire metal3 0.4 -44.0 $ia_y [expr {$bx + 7.2}] $ia_y
+wire metal3 0.4 -44.0 $pdb_y [expr {$bx + 16}] $pdb_y
 
 rect nwell [expr {$bx - 3.0}] -2.2 [expr {$bx + 18.5}] 4.8
 ntie [expr {$bx - 2.4}] [expr {$vdd_y - 0.3}] [expr {$bx + 17.9}] [expr {$vdd_y + 0.3}]
@@ -228,6 +228,119 @@ set fb_pin_y [expr {$fb_y + 28.755}]
 wire metal5 1.0 $fb_out_x $fb_pin_y $fb_out_x -29.5
 wire metal5 1.0 $fb_out_x -29.5 66.0 -29.5
 wire metal1 1.0 58.5 $vss_y 58.5 [expr {$fb_y + 27.1}]
+
+# ----------------------------------------------------------------------------
+# Active mirrors
+# ----------------------------------------------------------------------------
+# Both sit above the amplifier with their bias ports facing it. Below them a
+# channel carries Metal4 tracks, reached by Metal3 columns.
+
+set tail_x -45.0
+set out_x  70.0
+set top_y  22.0
+instance xtail acm_tail $tail_x $top_y
+instance xout  acm_out  $out_x  $top_y
+
+set pd_y   14.0
+set gtl_y  15.0
+set gou_y  16.0
+set bnc_y  17.0
+set it_y   18.0
+set io_y   19.0
+set port_y [expr {$top_y + 0.5}]
+set left   -54.0
+
+# port columns of the mirrors: x, Metal2 pad or Metal3, track
+foreach {x layer track} [list \
+    [expr {$tail_x + 30.2}]  2 $it_y \
+    [expr {$tail_x + 73.5}]  3 $gtl_y \
+    [expr {$tail_x + 84.77}] 2 $bnc_y \
+    [expr {$tail_x + 86.13}] 2 $pd_y \
+    [expr {$out_x + 12.1}]   2 $io_y \
+    [expr {$out_x + 54.5}]   3 $gou_y \
+    [expr {$out_x + 65.77}]  2 $bnc_y \
+    [expr {$out_x + 67.13}]  2 $pd_y] {
+    if {$layer == 2} { stack 2 3 $x $port_y }
+    wire metal3 0.4 $x $port_y $x $track
+    stack 3 4 $x $track
+}
+
+# columns up from the bias block and the core
+foreach {x from track} [list \
+    [expr {$bx + 12 - 0.8}] $gt_y $gtl_y \
+    [expr {$bx + 16 - 0.8}] $go_y $gou_y \
+    $bn_x $bn_y $bnc_y] {
+    wire metal3 0.4 $x $from $x $track
+    stack 3 4 $x $track
+}
+stack 3 4 37.0 -11.0
+wire metal4 0.4 37.0 -11.0 37.0 $pd_y
+
+wire metal4 0.4 $left $pd_y  [expr {$out_x + 67.13}] $pd_y
+wire metal4 0.4 -51.5 $gtl_y [expr {$tail_x + 73.5}] $gtl_y
+wire metal4 0.4 [expr {$bx + 15.2}] $gou_y [expr {$out_x + 54.5}] $gou_y
+wire metal4 0.4 $bn_x $bnc_y [expr {$out_x + 65.77}] $bnc_y
+wire metal4 0.4 $left $it_y [expr {$tail_x + 30.2}] $it_y
+wire metal4 0.4 $left $io_y [expr {$out_x + 12.1}] $io_y
+
+# acm_tail's D to the pair's n-well ring (tail), around the left side
+set d_x [expr {$tail_x + 36.5}]
+set d_top [expr {$top_y + 103.16}]
+wire metal3 2.0 $d_x [expr {$d_top - 0.5}] $d_x [expr {$d_top + 2.0}]
+wire metal3 2.0 $d_x [expr {$d_top + 2.0}] -49.5 [expr {$d_top + 2.0}]
+wire metal3 2.0 -49.5 [expr {$d_top + 2.0}] -49.5 9.7
+stack 3 4 -49.5 9.7 1.0
+wire metal4 0.6 -49.5 9.7 -9.7 9.7
+stack 1 4 -9.7 9.7
+
+# acm_tail's G to the gtail track, around the left side
+set g_x [expr {$tail_x + 42.0}]
+wire metal3 0.4 $g_x [expr {$d_top - 0.5}] $g_x [expr {$d_top + 3.8}]
+wire metal3 0.4 $g_x [expr {$d_top + 3.8}] -51.5 [expr {$d_top + 3.8}]
+wire metal3 0.4 -51.5 [expr {$d_top + 3.8}] -51.5 $gtl_y
+stack 3 4 -51.5 $gtl_y
+
+# acm_out's G to the gout track, and D to Cc's bottom plate (OUT)
+set g_y [expr {$top_y + 40.9}]
+wire metal3 0.4 [expr {$out_x + 0.5}] $g_y 65.8 $g_y
+wire metal3 0.4 65.8 $g_y 65.8 $gou_y
+stack 3 4 65.8 $gou_y
+wire metal4 0.4 65.8 $gou_y [expr {$bx + 15.2}] $gou_y
+
+set od_y [expr {$top_y + 32.5}]
+wire metal3 2.0 [expr {$out_x + 0.5}] $od_y 67.5 $od_y
+stack 3 5 67.5 $od_y 1.0
+wire metal5 1.0 67.5 $od_y 67.5 13.0
+
+# ----------------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------------
+
+set vdd_rail [expr {$top_y + 101.16 + 1.0}]
+rect metal2 [expr {$tail_x + 109.5}] [expr {$top_y + 101.16}] $out_x [expr {$top_y + 102.5}]
+rect metal1 [expr {$tail_x + 109.5}] $top_y $out_x [expr {$top_y + 2.0}]
+wire metal2 1.0 -47.0 $vdd_rail -47.0 $vdd_y
+wire metal2 1.0 -47.0 $vdd_rail $tail_x $vdd_rail
+wire metal2 0.6 -47.0 $vdd_y [expr {$bx - 2.0}] $vdd_y
+rect via1 [expr {$bx - 2.3}] [expr {$vdd_y - 0.2}] [expr {$bx - 1.9}] [expr {$vdd_y + 0.2}]
+wire metal1 1.0 -44.0 [expr {$top_y + 1.0}] -44.0 $vss_y
+wire metal1 1.0 -44.0 [expr {$top_y + 1.0}] $tail_x [expr {$top_y + 1.0}]
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+pin VDD  metal2 1  -47.5 [expr {$vdd_rail - 0.5}] -46.5 [expr {$vdd_rail + 0.5}]
+pin VSS  metal1 2  -44.5 [expr {$vss_y - 0.3}] -43.5 [expr {$vss_y + 0.3}]
+pin INP  metal3 3  -9.0 [expr {$inp_y - 0.2}] -8.6 [expr {$inp_y + 0.2}]
+pin INN  metal3 4  -9.0 [expr {$inn_y - 0.2}] -8.6 [expr {$inn_y + 0.2}]
+pin FB   metal2 5  [expr {$fb_x + 50.9}] [expr {$fb_pin_y - 1.2}] [expr {$fb_x + 51.5}] [expr {$fb_pin_y - 0.6}]
+pin OUT  metal5 6  67.0 30.0 68.0 31.0
+pin IT   metal4 7  $left [expr {$it_y - 0.2}] [expr {$left + 0.4}] [expr {$it_y + 0.2}]
+pin IO   metal4 8  $left [expr {$io_y - 0.2}] [expr {$left + 0.4}] [expr {$io_y + 0.2}]
+pin IA   metal3 9  -44.0 [expr {$ia_y - 0.2}] -43.6 [expr {$ia_y + 0.2}]
+pin PD   metal4 10 $left [expr {$pd_y - 0.2}] [expr {$left + 0.4}] [expr {$pd_y + 0.2}]
+pin PDB  metal3 11 -44.0 [expr {$pdb_y - 0.2}] -43.6 [expr {$pdb_y + 0.2}]
 
 finish tia_core
 quit -noprompt

@@ -44,10 +44,12 @@ C {lab_pin.sym} 620 -200 0 1 {name=l10 lab=Y}
 T {W/L = 600: 150 uA at 120 mV VSD, slow and hot} 660 -260 0 0 0.2 0.2 {}
 
 T {loop compensation} 1000 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=C1 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -230 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 1000 -170 0 0 {name=l12 lab=G}
-T {3.0 pF sets the loop's dominant pole at G} 1040 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=C1[3:0] model=cap_cmim w=22.5u l=22.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -230 0 0 {name=l11 lab=G}
+C {lab_pin.sym} 1000 -170 0 0 {name=l12 lab=VDD}
+T {3.0 pF sets the loop's dominant pole at G
+four 22.5 um units, since cap_cmim stops at 30 um a side
+bottom plates (Metal5) on VDD keep their substrate capacitance off G} 1040 -260 0 0 0.2 0.2 {}
 
 T {feedback OTA} 200 -60 0 0 0.3 0.3 {}
 C {acm_amp.sym} 300 40 0 0 {name=x1}
