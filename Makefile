@@ -98,7 +98,7 @@ clean:
 
 .PHONY: crossings
 
-crossings: netlist
+crossings: netlist layout
 	tclsh crossings/report_test.tcl
 	@status=0; \
 	  signoff run crossings/crossings.toml --only spec --out build/crossings/run -j 4 || status=$$?; \
