@@ -7,9 +7,11 @@ design_review.rst  Findings of the plan reviews and their coverage
 
 The plan was reviewed twice before and during the first design work. The
 table lists each finding with its failing case, its severity, the fix, the
-run that covers it and the figure that run gave. Every figure is from the
-schematic, in `signoff run signoff/pelora.toml` unless another run is
-named.
+run that covers it and the figure that run gave. Every figure is from
+`signoff run signoff/pelora.toml` unless another run is named. The rows of
+the transimpedance path (zt_error, bandwidth, phase_margin, noise) are
+taken with the drawn core extracted, the mirror and supply rows on the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +30,7 @@ named.
      - Vdrop = 120 mV, a short-L NMOS pair (VT kept high by the channel
        length and the body effect) against wide PMOS loads in weak
        inversion, 10 uA a side, every matched pair at 16 um2 or more
-     - rows copy_tail and copy_out, sigma 1.97% and 1.94%. The copy bench
+     - rows copy_tail and copy_out, sigma 2.07% and 1.97%. The copy bench
        prints the pair's VDS against the model's VDSAT: 0.125 V against
        0.118 V at tt, 0.132 V against 0.089 V at ss_cold, and 0.124 V
        against 0.147 V at ff_hot, where the pair runs 23 mV into the
@@ -47,22 +49,23 @@ named.
      - high
      - a cap_cmim from each pass gate to VDD. The 0.3 pF of the plan gave
        31 to 50 degrees, so 3.0 pF is used, for a crossover near 8 MHz
-     - rows tail_loop and out_loop, at least 60.9 and 62.9 degrees. Row
-       startup, at most 1.33 us
+     - rows tail_loop and out_loop, at least 61.0 and 62.9 degrees. Row
+       startup, at most 1.35 us
    * - DR4
      - a long-channel input pair puts 2.2 pF at INN and costs the phase
        margin at ff_hot
      - high
      - input pair L = 0.3 um, W/L = 1000 in weak inversion, its gate
        counted in Cin
-     - rows phase_margin (55.5 degrees at ff_hot) and bandwidth (2.51 MHz
+     - rows phase_margin (55.3 degrees at ff_hot) and bandwidth (2.52 MHz
        at ss_hot). The copy bench prints the tail node, 0.70 V at ss_cold
    * - DR5
      - ff_hot is the phase-margin corner, because gm1 falls with
        temperature while Rf and Cf are low
      - medium
      - Cf = 0.70 pF, sized for ff_hot
-     - row phase_margin, lowest at ff_hot (55.5 degrees)
+     - row phase_margin, lowest at ff_hot (55.3 degrees on the extracted
+       core)
    * - DR6
      - negative currents and errors meet a lone maximum by their sign, a
        copy error taken as a magnitude hides its sigma, one missing
@@ -75,7 +78,7 @@ named.
        sample outside the band
      - rows supply_current, zt_error, function_tt, yield_ss_cold, startup.
        The own tests (`tclsh tests/run.tcl`) cover each of these on known
-       inputs, 30 cases
+       inputs, 42 cases, two of them listed misses
    * - DR7
      - the model's clip level and second pole would come from no bench
      - medium
@@ -96,8 +99,8 @@ named.
      - own rows on the copy error at ss_cold and ss_hot (sigma) and at every
        corner (mean), with acm_out's drain at both the zero-light and the
        full-scale output
-     - rows copy_*_low_supply, at most 1.97% sigma, and copy_*_mean, at
-       most 1.48% at ff_hot. The planted fault acm_tail_inputs_swapped is
+     - rows copy_*_low_supply, at most 2.08% sigma, and copy_*_mean, at
+       most 0.98% at ff_hot. The planted fault acm_tail_inputs_swapped is
        caught by copy_tail_mean
    * - R2.2
      - a front end that never wakes, or a PD pin that does nothing, passes
@@ -129,11 +132,11 @@ named.
      - medium
      - the crossings run holds every row of dc, ac, loop, noise, acm_loop
        and startup at seven crossings, outside CI
-     - `make crossings`, every row met at every crossing: phase_margin
-       55.2 deg at ff_hot_1v0, bandwidth 2.50 MHz at ff_wcs_hot_1v32,
-       zt_error 0.31% at sf_hot_1v0, noise 1.02 nA at ff_hot_1v0,
-       tail_loop 61.3 and out_loop 63.0 deg and startup 1.24 us at
-       ss_bcs_cold_1v0, where the powered-down operating point converged
+     - `make crossings` on the extracted core, every row met at every
+       crossing: phase_margin 54.7 deg at ff_hot_1v0, bandwidth 2.51 MHz
+       at ff_wcs_hot_1v32, zt_error 0.31% at sf_hot_1v0, noise 1.02 nA at
+       ff_hot_1v0, tail_loop 61.3 and out_loop 63.1 deg and startup 1.28 us
+       at ss_bcs_cold_1v0, where the powered-down operating point converged
        only by ngspice's transient fallback
    * - CR2
      - acm_amp's NMOS pair sits near its VDSAT (DR1), and a skewed process
@@ -145,7 +148,30 @@ named.
      - `make crossings`: the pair runs 77 mV into the linear region at
        fs_hot_1v0 in both mirrors (VDS 69 mV against VDSAT 146 mV), 47 mV
        at ff_hot_1v0 and 24 mV at fs_cold_1v0. The copy error sigma over
-       40 samples at fs_hot_1v0 is 2.00% (tail) and 1.99% (second stage)
+       40 samples at fs_hot_1v0 is 2.11% (tail) and 2.01% (second stage)
+   * - LY1
+     - extraction adds capacitance at INN, at the first-stage output and at
+       OUT, and the phase margin at ff_hot had 5.5 degrees in hand on the
+       schematic with estimated wire loads
+     - medium
+     - the input pair, its loads and the second stage sit in one compact
+       group with Cc beside it. INN is reached only by the pair's gate
+       track, and Cc's and Cf's bottom plates hang on OUT
+     - `signoff run signoff/tia_core.toml`: core_phase_margin 54.3 deg at
+       ff_hot on the extracted core alone (54.8 deg on the schematic).
+       `signoff run signoff/pelora.toml`: phase_margin 55.3 deg at ff_hot
+       with the extracted core. Extracted wiring: 30 fF at INN, 53 fF at
+       the first-stage output and 90 fF at OUT
+   * - LY2
+     - an N+ area drawn more than 20 um from a substrate tie (LU.b), or a
+       wide line at the narrow spacing, that the kit's deck lets pass
+     - medium
+     - every NMOS row has a substrate tie strip beside it. An own
+       measurement of LU.b and of the wide-line spacing runs on the drawn
+       core
+     - `make rules` in `make check`: no violation of LU.b, M1.e to M5.f or
+       TM2.bR on tia_core. The planted fault core_rail_without_ties (the
+       NMOS row's rail drawn without ties) is caught by it
 
 2. Checks run once
 ------------------

@@ -58,3 +58,54 @@ tail's 0.5 V of drain voltage, and the bias sinks gave 1.09 uA instead of
 1 uA through the short cascodes' DIBL. The tail now uses sixteen diode units
 instead of twenty, and the sinks' cascodes are 2 um long. The supply current
 is 264 uA at tt, and each sink gives 1.02 uA.
+
+6. Capacitors larger than the generator draws
+---------------------------------------------
+
+The schematics carried Cc as one 39 um x 39 um cap_cmim and each pass-gate
+capacitor as one 45 um x 45 um unit, but the kit's generator draws a
+cap_cmim at most 30 um on a side. Cc became four 19.5 um units and each
+pass-gate capacitor four 22.5 um units, with the same area, so the
+schematic and the layout hold the same devices for LVS. The plates were
+turned at the same time, so that every bottom plate (Metal5) sits on the
+low-impedance node: OUT for Cc and Cf, VDD for the pass-gate capacitors.
+
+7. Child cells rewritten at half scale
+--------------------------------------
+
+The first acm_out run wrote acm_amp's device cells with `writeall` before
+Magic had read them from disk. They lost their `magscale 1 2` line, so
+their coordinates were halved, and the next cell that placed acm_amp read
+a 0.12 um gate (Gat.a in DRC and an L mismatch in LVS). Every placed cell
+is now expanded at once, which reads the whole tree before anything is
+written.
+
+8. Rows placed over each other in acm_amp
+-----------------------------------------
+
+One loop variable of acm_amp.tcl held both a row position and the input
+wiring's column, so the PMOS cascode row was drawn over the input pair's
+dummy. DRC gave Cnt.j, CntB and Gat.b errors and LVS shorted INP to VSS.
+Each row's position now has a variable of its own.
+
+9. Open nets at notched track ends
+----------------------------------
+
+The first LVS of the whole core left acm_tail's pass gate apart from its
+drive, and the core's PD switches apart from the PD port. The gtail track
+started 0.05 um short of the via stack that fed it, which DRC reported as
+a Metal4 notch, and the PD column was stacked at a coordinate that had
+since been given to the channel track. The track now runs over the stack,
+and the column names its end points directly.
+
+10. Wide-line spacing not flagged by the kit's deck
+---------------------------------------------------
+
+The kit's KLayout deck, run on the own rule cases, flagged none of the
+known wide-line spacing violations (Metal1 lines 0.21 um apart, Metal3
+lines 0.5 um apart past 10 um), while its LU.b fired. The same check in
+KLayout's Python module, which compares a line with its own wide part,
+finds no pair with shielding on, because the wide part's edges lie on the
+line's own edges. That is the likely cause in the deck too, which was not
+traced further. The own measurement runs the check unshielded, and
+known-answer cases hold it.
