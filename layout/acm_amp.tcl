@@ -6,18 +6,8 @@ source [file join [file dirname [info script]] common.tcl]
 start acm_amp
 
 # ----------------------------------------------------------------------------
-# Finger geometry
+# Row helpers
 # ----------------------------------------------------------------------------
-# The kit's MOS generator puts strip k of an nf-finger device at
-# (k - nf/2)(l + 0.38) from its origin, drains on even strips, and with the
-# gate contact on top only it centres the channel 0.095 um below the origin.
-# Devices are therefore placed by the centre of their channel.
-
-proc mos {name generator x y nf w l} {
-    set ::shape($name) [list $x $y $nf $w $l]
-    device $name $generator $x [expr {$y + 0.095}] w $w l $l nf $nf \
-        conn_gates 1 botc 0 viagate 0
-}
 
 proc span {nf l} {
     expr {$nf * ($l + 0.38) + 0.3}
@@ -33,71 +23,10 @@ proc row {generator x y w l gap devices} {
     return [expr {$x - $gap}]
 }
 
-# Strip centres of one device: drains, sources or all
-proc strips {name which} {
-    lassign $::shape($name) x y nf w l
-    set first [expr {$which eq "sources" ? 1 : 0}]
-    set step  [expr {$which eq "all" ? 1 : 2}]
-    set list {}
-    for {set k $first} {$k <= $nf} {incr k $step} {
-        lappend list [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]
-    }
-    return $list
-}
-
-proc edge {name side} {
-    lassign $::shape($name) x y nf w l
-    set half [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
-    expr {$side eq "left" ? $x - $half : $x + $half}
-}
-
-proc bar {name} {
-    lassign $::shape($name) x y nf w l
-    list [expr {$y + $w / 2.0 + 0.14}] [expr {$y + $w / 2.0 + 0.30}]
-}
-
-# ----------------------------------------------------------------------------
-# Wiring helpers
-# ----------------------------------------------------------------------------
-
-# Via stack from metal a to metal b at (x, y), pads first, then the cuts
-proc vias {a b x y} {
-    for {set n $a} {$n <= $b} {incr n} {
-        rect metal$n [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    }
-    for {set n $a} {$n < $b} {incr n} {
-        rect via$n [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
-}
-
-# Metal3 strap at height y, with a via2 on the chosen strips of each device
-proc strap {y devices which {left {}} {right {}}} {
-    set xs {}
-    foreach name $devices {
-        foreach x [strips $name $which] {
-            lappend xs $x
-            rect via2 [expr {$x - 0.1}] [expr {$y - 0.3}] [expr {$x + 0.1}] [expr {$y + 0.3}]
-        }
-    }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-    if {$left ne {}}  { set x1 [expr {min($x1, $left)}] }
-    if {$right ne {}} { set x2 [expr {max($x2, $right)}] }
-    rect metal3 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
-}
-
 # Gate bars of neighbouring devices joined in metal1
 proc gates {first last} {
     lassign [bar $first] y1 y2
     rect metal1 [lindex [strips $first all] 0] $y1 [lindex [strips $last all] end] $y2
-}
-
-# Via pad above a gate bar at x, up to metal b, returns the pad centre
-proc gate_via {name x b} {
-    lassign [bar $name] y1 y2
-    rect metal1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] [expr {$y2 + 0.5}]
-    vias 1 $b $x [expr {$y2 + 0.25}]
-    expr {$y2 + 0.25}
 }
 
 # Metal1 from the chosen strips down to a tie or rail at height y
@@ -118,13 +47,6 @@ proc tie_gate {name side} {
     } else {
         rect metal1 [expr {$outer - 0.3}] $y [expr {$outer + 0.4}] $y2
     }
-}
-
-# N-well tie strip, contacts kept inside the diffusion
-proc ntie {x1 y1 x2 y2} {
-    rect nsubdiff $x1 $y1 $x2 $y2
-    rect nsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-    rect metal1 $x1 $y1 $x2 $y2
 }
 
 # ----------------------------------------------------------------------------

@@ -15,6 +15,17 @@ proc device {name generator x y args} {
     return $cell
 }
 
+# A drawn cell of the project, read from its .mag in the run folder
+# Every cell below it is read at once, because writeall would otherwise
+# rewrite the ones not read yet at half their scale.
+proc instance {name cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+    select top cell
+    expand
+}
+
 # ----------------------------------------------------------------------------
 # Generator geometry
 # ----------------------------------------------------------------------------
@@ -34,16 +45,52 @@ proc tap {x nf l k y} {
     rect metal2 [expr {$sx - 0.15}] [expr {$y - 0.25}] [expr {$sx + 0.15}] [expr {$y + 0.25}]
 }
 
-# A drawn cell of the project, read from its .mag in the run folder
-# Every cell below it is read at once, because writeall would otherwise
-# rewrite the ones not read yet at half their scale.
-proc instance {name cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-    select top cell
-    expand
+# ----------------------------------------------------------------------------
+# Devices placed by their channel
+# ----------------------------------------------------------------------------
+# With the gate contact on top only, the generator centres the channel
+# 0.095 um below its origin, so these devices are placed by the centre of
+# their channel and keep their shape for the helpers below.
+
+proc mos {name generator x y nf w l} {
+    set ::shape($name) [list $x $y $nf $w $l]
+    device $name $generator $x [expr {$y + 0.095}] w $w l $l nf $nf \
+        conn_gates 1 botc 0 viagate 0
 }
+
+# Strip centres of one device: drains, sources or all
+proc strips {name which} {
+    lassign $::shape($name) x y nf w l
+    set first [expr {$which eq "sources" ? 1 : 0}]
+    set step  [expr {$which eq "all" ? 1 : 2}]
+    set list {}
+    for {set k $first} {$k <= $nf} {incr k $step} {
+        lappend list [strip $x $nf $l $k]
+    }
+    return $list
+}
+
+proc edge {name side} {
+    lassign $::shape($name) x y nf w l
+    expr {$side eq "left" ? [strip $x $nf $l 0] - 0.15 : [strip $x $nf $l $nf] + 0.15}
+}
+
+proc bar {name} {
+    lassign $::shape($name) x y nf w l
+    list [expr {$y + $w / 2.0 + 0.14}] [expr {$y + $w / 2.0 + 0.30}]
+}
+
+# Via pad above a gate bar at x, up to metal b, returns the pad centre
+proc gate_via {name x b} {
+    lassign [bar $name] y1 y2
+    rect metal1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] [expr {$y2 + 0.5}]
+    vias 1 $b $x [expr {$y2 + 0.25}]
+    expr {$y2 + 0.25}
+}
+
+# ----------------------------------------------------------------------------
+# Shapes and wiring
+# ----------------------------------------------------------------------------
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -70,6 +117,31 @@ proc stack {a b x y {size 0.5}} {
     }
 }
 
+# The same with a 0.5 um pad on every metal, pads first
+proc vias {a b x y} {
+    for {set n $a} {$n <= $b} {incr n} {
+        rect metal$n [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    stack $a $b $x $y 0.3
+}
+
+# Metal3 strap at height y, with a via2 on the chosen strips of each device
+proc strap {y devices which {left {}} {right {}} {height 1.0}} {
+    set h [expr {$height / 2.0}]
+    set xs {}
+    foreach name $devices {
+        foreach x [strips $name $which] {
+            lappend xs $x
+            rect via2 [expr {$x - 0.1}] [expr {$y - $h + 0.2}] [expr {$x + 0.1}] [expr {$y + $h - 0.2}]
+        }
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    if {$left ne {}}  { set x1 [expr {min($x1, $left)}] }
+    if {$right ne {}} { set x2 [expr {max($x2, $right)}] }
+    rect metal3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
 # Substrate tie strip: contacts kept 0.15 um inside the p+ diffusion
 proc tie {x1 y1 x2 y2} {
     rect psubdiff $x1 $y1 $x2 $y2
@@ -90,6 +162,10 @@ proc pin {name layer index x1 y1 x2 y2} {
     port make
     port $name index $index
 }
+
+# ----------------------------------------------------------------------------
+# Cell start and finish
+# ----------------------------------------------------------------------------
 
 # A stale .mag of the cell would be read back and every device placed twice
 proc start {cell} {

@@ -1,0 +1,224 @@
+# ============================================================================
+# mirror.tcl  Active current mirror drawn from its parameters
+# ============================================================================
+
+proc mirror {parameters} {
+    # top rail just above the ring unless given
+    set rail_y {}
+    dict with parameters {}
+
+    set pitch     2.2
+    set row_x     3.6
+    set amp_y     1.4
+    set cap_pitch 24.5
+    set plate     11.85
+    set last      [expr {[llength $order] - 1}]
+    set pad_y     [expr {$unit_l / 2 + 0.28}]
+    set x_low     [expr {$ring_y1 + 1.3}]
+    set y_bus     [expr {$ring_y1 + 2.65}]
+    set bottom_y  [expr {$ring_y1 + 4.0}]
+    set row_y     [expr {$bottom_y + $pad_y}]
+    set top_y     [expr {$row_y + $pad_y}]
+    set ring_x2   [expr {$row_x + $last * $pitch + 3.0}]
+    set ring_y2   [expr {$top_y + 1.0}]
+    if {$rail_y eq {}} {
+        set rail_y [expr {$ring_y2 + 1.0}]
+    }
+    set height    [expr {$rail_y + 2.0}]
+
+    # ------------------------------------------------------------------------
+    # R1 and R2, interleaved
+    # ------------------------------------------------------------------------
+    # RA runs as a serpentine from VDD at its highest unit to X at RA0, every
+    # RB joins VDD to Y, and each dummy is shorted by a Metal2 strip over its
+    # body.
+
+    set chain {}
+    set branches {}
+    for {set i 0} {$i <= $last} {incr i} {
+        set name [lindex $order $i]
+        set unit_x($i) [expr {$row_x + $i * $pitch}]
+        device $name rppd $unit_x($i) $row_y w 1 l $unit_l bar 0 guard 0
+        switch -glob $name {
+            RA* { lappend chain [list [string range $name 2 end] $i] }
+            RB* { lappend branches $i }
+        }
+    }
+    set chain [lmap unit [lsort -integer -decreasing -index 0 $chain] {lindex $unit 1}]
+
+    foreach i [list 0 $last] {
+        rect metal2 [expr {$unit_x($i) - 0.43}] [expr {$bottom_y - 0.185}] \
+            [expr {$unit_x($i) + 0.43}] [expr {$top_y + 0.185}]
+    }
+
+    foreach i [concat 0 $last [lindex $chain 0] $branches] {
+        rect metal2 [expr {$unit_x($i) - 0.3}] $top_y [expr {$unit_x($i) + 0.3}] [expr {$rail_y + 1.0}]
+    }
+
+    # serpentine links in Metal3 over the pads between them
+    for {set k 1} {$k < [llength $chain]} {incr k} {
+        set a [lindex $chain [expr {$k - 1}]]
+        set b [lindex $chain $k]
+        set y [expr {$k % 2 ? $bottom_y : $top_y}]
+        wire metal3 0.5 $unit_x($a) $y $unit_x($b) $y
+        foreach i [list $a $b] {
+            rect via2 [expr {$unit_x($i) - 0.1}] [expr {$y - 0.1}] [expr {$unit_x($i) + 0.1}] [expr {$y + 0.1}]
+        }
+    }
+
+    # Y bus under the row, up at the Y column or at its nearer end
+    foreach i $branches {
+        rect metal2 [expr {$unit_x($i) - 0.3}] [expr {$y_bus - 0.25}] [expr {$unit_x($i) + 0.3}] $bottom_y
+    }
+    set bus_x1 $unit_x([lindex $branches 0])
+    set bus_x2 $unit_x([lindex $branches end])
+    set bus_via [expr {min(max($y_col, $bus_x1), $bus_x2)}]
+    wire metal2 0.5 $bus_x1 $y_bus $bus_x2 $y_bus
+    vias 2 3 $bus_via $y_bus
+    wire metal3 0.5 $bus_via $y_bus $y_col $y_bus
+
+    # X from RA0 under the Y bus to the X column
+    set x_end [lindex $chain end]
+    rect metal2 [expr {$unit_x($x_end) - 0.3}] [expr {$x_low - 0.3}] [expr {$unit_x($x_end) + 0.3}] $bottom_y
+    wire metal2 0.6 $unit_x($x_end) $x_low $x_col $x_low
+
+    # ------------------------------------------------------------------------
+    # Substrate ring and rails
+    # ------------------------------------------------------------------------
+    # The ring reaches the bottom rail through a Metal1 strip along the left
+    # edge.
+
+    tie 0 $ring_y1 $ring_x2 [expr {$ring_y1 + 0.6}]
+    tie 0 $ring_y2 $ring_x2 [expr {$ring_y2 + 0.6}]
+    tie 0 $ring_y1 0.6 [expr {$ring_y2 + 0.6}]
+    tie [expr {$ring_x2 - 0.6}] $ring_y1 $ring_x2 [expr {$ring_y2 + 0.6}]
+    rect metal1 0 0 0.6 $ring_y1
+    rect metal1 0 0 $width 2.0
+    rect metal2 0 $rail_y $width $height
+
+    # ------------------------------------------------------------------------
+    # Feedback OTA
+    # ------------------------------------------------------------------------
+
+    instance x1 acm_amp $amp_x $amp_y
+
+    set inp_y [expr {$amp_y + 18.0}]
+    set inm_y [expr {$amp_y + 17.15}]
+    set x_top [expr {max($inp_y, $x_low) + 0.3}]
+    rect metal2 [expr {$x_col - 0.3}] 0 [expr {$x_col + 0.3}] $x_top
+    rect metal2 $x_col [expr {$inp_y - 0.3}] [expr {$amp_x + 0.6}] [expr {$inp_y + 0.3}]
+    rect metal3 $y_col [expr {$inm_y - 0.25}] [expr {$amp_x + 0.6}] [expr {$inm_y + 0.25}]
+
+    # acm_amp's VDD rail up the right edge to the top rail
+    set amp_top [expr {$amp_y + 47.9}]
+    rect metal1 [expr {$amp_x + 71.0}] [expr {$amp_top - 1.4}] $width $amp_top
+    rect metal2 [expr {$width - 2.0}] [expr {$amp_top - 1.4}] $width $height
+    rect via1 [expr {$width - 1.8}] [expr {$amp_top - 1.2}] [expr {$width - 0.2}] [expr {$amp_top - 0.2}]
+
+    # ------------------------------------------------------------------------
+    # Pass transistor in its own n-well on Y
+    # ------------------------------------------------------------------------
+
+    mos M1 sg13_lv_pmos $pass_x $pass_y $pass_nf 10 0.2
+
+    set well_x1 [expr {[edge M1 left] - 0.8 - 0.6}]
+    set well_x2 [expr {[edge M1 right] + 0.8 + 0.6}]
+    set well_y1 [expr {$pass_y - 5.0 - 0.8 - 0.6}]
+    set well_y2 [expr {$pass_y + 6.3 + 0.6}]
+    rect nwell [expr {$well_x1 - 0.4}] [expr {$well_y1 - 0.4}] [expr {$well_x2 + 0.4}] [expr {$well_y2 + 0.4}]
+    ntie $well_x1 $well_y1 $well_x2 [expr {$well_y1 + 0.6}]
+    ntie $well_x1 [expr {$well_y2 - 0.6}] $well_x2 $well_y2
+    ntie $well_x1 $well_y1 [expr {$well_x1 + 0.6}] $well_y2
+    ntie [expr {$well_x2 - 0.6}] $well_y1 $well_x2 $well_y2
+
+    # Y to the sources, the well and the Y column
+    set ys [expr {$pass_y - 2.5}]
+    strap $ys M1 sources [expr {$y_col - 0.25}] [expr {$y_col + 0.25}]
+    set ends [list $y_bus [expr {$inm_y - 0.25}] [expr {$inm_y + 0.25}] \
+        [expr {$ys - 0.5}] [expr {$ys + 0.5}]]
+    rect metal3 [expr {$y_col - 0.25}] [tcl::mathfunc::min {*}$ends] \
+        [expr {$y_col + 0.25}] [tcl::mathfunc::max {*}$ends]
+    set tie_x [expr {$y_col < $pass_x ? $well_x1 + 0.3 : $well_x2 - 0.3}]
+    vias 1 3 $tie_x $ys
+
+    set yd [expr {$pass_y + 2.5}]
+    if {$exits eq "top"} {
+
+        # D, a wide strap up to the top edge
+        strap $yd M1 drains {} {} 1.6
+        rect metal3 [expr {$pass_x - 1.0}] [expr {$yd - 0.8}] [expr {$pass_x + 1.0}] $height
+        set drain_pin [list [expr {$pass_x - 1.0}] [expr {$height - 1.0}] [expr {$pass_x + 1.0}] $height]
+
+        # G beside D, to the capacitor plates and the top edge
+        set gate_x [expr {$pass_x + 0.9}]
+        set stack_x [expr {$pass_x + 5.5}]
+        set gate_y [gate_via M1 $gate_x 2]
+        wire metal2 0.5 $gate_x $gate_y $stack_x $gate_y
+        stack 2 6 $stack_x $gate_y 0.6
+        rect metal3 [expr {$stack_x - 0.3}] $gate_y [expr {$stack_x + 0.3}] $height
+        wire metal6 2.0 $stack_x $gate_y $cap_x $gate_y
+        set gate_pin [list [expr {$stack_x - 0.3}] [expr {$height - 1.0}] [expr {$stack_x + 0.3}] $height]
+
+    } elseif {$exits eq "left"} {
+
+        # D, a wide strap out to the left edge
+        strap $yd M1 drains 0 {} 2.0
+        set drain_pin [list 0 [expr {$yd - 1.0}] 1.0 [expr {$yd + 1.0}]]
+
+        # G above the well, to the capacitor plates and the left edge
+        set y2 [lindex [bar M1] 1]
+        gate_via M1 $pass_x 2
+        set gate_y [expr {$well_y2 + 4.0}]
+        rect metal2 [expr {$pass_x - 0.25}] $y2 [expr {$pass_x + 0.25}] $gate_y
+        stack 2 6 $pass_x $gate_y 0.6
+        rect metal3 0 [expr {$gate_y - 0.3}] $pass_x [expr {$gate_y + 0.3}]
+        wire metal6 2.0 $pass_x $gate_y $cap_x $gate_y
+        wire metal6 2.0 $cap_x $gate_y $cap_x $cap_y
+        set gate_pin [list 0 [expr {$gate_y - 0.3}] 1.0 [expr {$gate_y + 0.3}]]
+
+    } else {
+        error "mirror: exits must be top or left, not $exits"
+    }
+
+    # ------------------------------------------------------------------------
+    # Pass-gate capacitor, four units
+    # ------------------------------------------------------------------------
+    # Bottom plates (Metal5) are joined and tied to the top rail, top plates
+    # (TopMetal1) are joined and reach the gate stack.
+
+    foreach {column row} {0 0 1 0 0 1 1 1} {
+        set x [expr {$cap_x + $column * $cap_pitch}]
+        set y [expr {$cap_y + $row * $cap_pitch}]
+        device C1$column$row cap_cmim $x $y w 22.5 l 22.5
+    }
+    set cap_x2 [expr {$cap_x + $cap_pitch}]
+    set cap_y2 [expr {$cap_y + $cap_pitch}]
+
+    foreach y [list $cap_y $cap_y2] {
+        rect metal5 [expr {$cap_x + $plate}] [expr {$y - 4.0}] [expr {$cap_x2 - $plate}] [expr {$y + 4.0}]
+    }
+    foreach x [list $cap_x $cap_x2] {
+        rect metal5 [expr {$x - 4.0}] [expr {$cap_y + $plate}] [expr {$x + 4.0}] [expr {$cap_y2 - $plate}]
+        rect metal5 [expr {$x - 4.0}] [expr {$cap_y2 + $plate}] [expr {$x + 4.0}] $height
+        foreach dx {-3.0 0.0 3.0} {
+            stack 2 5 [expr {$x + $dx}] [expr {$rail_y + 1.0}] 0.6
+        }
+    }
+
+    wire metal6 2.0 $cap_x $cap_y $cap_x2 $cap_y
+    wire metal6 2.0 $cap_x $cap_y2 $cap_x2 $cap_y2
+    wire metal6 2.0 $cap_x $cap_y $cap_x $cap_y2
+
+    # ------------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------------
+
+    pin VDD metal2 1 0 $rail_y $width $height
+    pin VSS metal1 2 0 0 $width 2.0
+    pin X   metal2 3 [expr {$x_col - 0.3}] 0 [expr {$x_col + 0.3}] 1.0
+    pin D   metal3 4 {*}$drain_pin
+    pin DRV metal3 5 [expr {$amp_x + 39.7}] 0 [expr {$amp_x + 40.3}] 1.0
+    pin G   metal3 6 {*}$gate_pin
+    pin BN  metal2 7 [expr {$amp_x + 50.97}] 0 [expr {$amp_x + 51.57}] 1.0
+    pin PD  metal2 8 [expr {$amp_x + 52.33}] 0 [expr {$amp_x + 52.93}] 1.0
+}
