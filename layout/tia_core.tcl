@@ -217,17 +217,18 @@ wire metal1 0.26 $sx -15 $sx $vss_y
 # ----------------------------------------------------------------------------
 # Feedback network
 # ----------------------------------------------------------------------------
-# Below Cc, so that Cf's bottom plate joins Cc's in Metal5 on OUT.
+# Right of Cc, so that Cf's bottom plate joins Cc's in Metal5 on OUT. Its
+# substrate ring reaches VSS through acm_out's rail above it.
 
-set fb_x 60.0
-set fb_y -85.0
+set fb_x 115.0
+set fb_y -40.0
 instance xfb tia_fb $fb_x $fb_y
 
 set fb_out_x [expr {$fb_x + 3.2}]
 set fb_pin_y [expr {$fb_y + 28.755}]
-wire metal5 1.0 $fb_out_x $fb_pin_y $fb_out_x -29.5
-wire metal5 1.0 $fb_out_x -29.5 66.0 -29.5
-wire metal1 1.0 58.5 $vss_y 58.5 [expr {$fb_y + 27.1}]
+wire metal5 1.0 $fb_out_x $fb_pin_y 108.0 $fb_pin_y
+set fb_ring_x [expr {$fb_x + 57.1}]
+wire metal1 1.0 $fb_ring_x [expr {$fb_y + 27.1}] $fb_ring_x 23.0
 
 # ----------------------------------------------------------------------------
 # Active mirrors
