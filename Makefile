@@ -17,7 +17,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlist layout check test rules rules-test signoff pending clean
 
-all: netlist
+all: netlist layout
 	@for bench in dc ac encoder; do \
 	  signoff sim signoff/pelora.toml $$bench --corner tt --samples 0 || exit 1; done
 
