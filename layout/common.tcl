@@ -38,6 +38,11 @@ proc strip {x nf l k} {
     return [expr {$x - $nf * $pitch / 2.0 + $k * $pitch}]
 }
 
+# Centre of the top gate contact of a device centred at y
+proc gate {y w} {
+    expr {$y + $w / 2.0 + 0.125}
+}
+
 # Via1 onto strip k of a device, at height y
 proc tap {x nf l k y} {
     set sx [strip $x $nf $l $k]

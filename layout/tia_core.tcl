@@ -18,7 +18,7 @@ set pair_row {M1A 0 d1 3.0 M2A 11.5 o1 0.5 M2B 23 o1 0.5 M1B 34.5 d1 3.0}
 set tail_y   -2.0
 set inn_y    7.0
 set inp_y    8.0
-set gate_y   [expr {$pair_w / 2.0 + 0.125}]
+set gate_y   [gate 0 $pair_w]
 
 foreach {name x net y} $pair_row {
     device $name sg13_lv_pmos $x 0 w $pair_w l $pair_l nf $pair_nf guard 0 \
@@ -96,11 +96,11 @@ tie -45.0 [expr {$vss_y - 0.3}] 60.0 [expr {$vss_y + 0.3}]
 tap 30 1 0.5 0 $row_y
 wire metal2 0.3 [strip 30 1 0.5 0] $row_y 28.8 $row_y
 wire metal2 0.3 28.8 $row_y 28.8 $d1_y
-wire metal2 0.28 28.8 -15.375 30.0 -15.375
+wire metal2 0.28 28.8 [gate $row_y 5] 30.0 [gate $row_y 5]
 stack 2 3 28.8 $d1_y
 
 # M4, gate d1, drain o1
-wire metal2 0.3 33.5 -15.275 33.5 $d1_y
+wire metal2 0.3 33.5 [expr {[gate $row_y 5] + 0.1}] 33.5 $d1_y
 stack 2 3 33.5 $d1_y
 tap 33.5 1 0.5 0 $row_y
 wire metal2 0.3 [strip 33.5 1 0.5 0] $row_y 32.3 $row_y
@@ -112,18 +112,18 @@ tap 37 1 0.13 0 $row_y
 wire metal2 0.3 [strip 37 1 0.13 0] $row_y 36.0 $row_y
 wire metal2 0.3 36.0 $row_y 36.0 $o1_y
 stack 2 3 36.0 $o1_y
-wire metal2 0.3 37.0 -17.275 37.0 $pd_y
+wire metal2 0.3 37.0 [expr {[gate $row_y 1] + 0.1}] 37.0 $pd_y
 stack 2 3 37.0 $pd_y
 
 # M6, gate o1, drains on OUT
 foreach k {0 2 4 6 8} { tap 46 8 0.5 $k $row_y }
 wire metal2 0.5 42.3 $row_y 52.9 $row_y
-wire metal2 0.3 47.5 -13.09 47.5 $o1_y
+wire metal2 0.3 47.5 [expr {[gate $row_y 9.375] + 0.1}] 47.5 $o1_y
 stack 2 3 47.5 $o1_y
 
 # M14, OUT to VSS under PD
 tap 53 1 0.13 0 $row_y
-wire metal2 0.3 53.0 -16.775 53.0 $pd_y
+wire metal2 0.3 53.0 [expr {[gate $row_y 2] + 0.1}] 53.0 $pd_y
 stack 2 3 53.0 $pd_y
 
 # ----------------------------------------------------------------------------
@@ -208,7 +208,7 @@ set bn_x [expr {$bx + 2.3}]
 device M9 sg13_lv_nmos [expr {$bx + 4}] -14 w 2 l 2 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0
 tap [expr {$bx + 4}] 1 2 0 -14
 wire metal2 0.3 [strip [expr {$bx + 4}] 1 2 0] -14 $bn_x -14
-wire metal2 0.28 $bn_x -12.875 [expr {$bx + 4}] -12.875
+wire metal2 0.28 $bn_x [gate -14 2] [expr {$bx + 4}] [gate -14 2]
 wire metal2 0.3 $bn_x 0 $bn_x -14
 stack 2 3 $bn_x $bn_y
 set sx [strip [expr {$bx + 4}] 1 2 1]

@@ -17,7 +17,7 @@ layout = db.Layout()
 layout.read(source)
 top = layout.top_cell()
 
-gatpoly  = db.Region(top.begin_shapes_rec(layout.layer(5, 0))).merged()
+gatpoly  = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
 polyres  = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
 if polyres.is_empty():
     sys.exit(f"extblock.py: no PolyRes in {source}")
