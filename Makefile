@@ -65,6 +65,7 @@ build/layout/tia_core.fixed.gds: $(wildcard layout/*.tcl) scripts/extblock.py
 
 test: netlist
 	tclsh tests/run.tcl
+	tclsh tests/model_test.tcl
 
 # The rule script reads the core before EXTBlock is added, which neither rule
 # looks at.

@@ -1,0 +1,1 @@
+* empty.spice  No cells: the stand-in holds the whole front end

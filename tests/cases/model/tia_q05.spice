@@ -1,0 +1,17 @@
+* tia_q05.spice  Front end stand-in, 100 kOhm, Q = 0.5 at 3 MHz, clipped
+* ============================================================================
+* Two equal real poles at 3 MHz, so the -3 dB point is 3 MHz sqrt(sqrt(2) - 1).
+
+.subckt pelora_tia VDD VSS IBIAS VREF IN OUT PD
+ein    hold  VSS VREF VSS 1
+vsense hold  IN  0
+rnoise hold  IN  100k
+evref  base  VSS  VREF VSS 1
+hsense sense base vsense 100k
+rq     sense mid  2k noisy=0
+lq     mid   pole 53.05165u
+cq     pole  VSS  53.05165p
+bout   OUT   VSS  v = min(max(v(pole, VSS), 0.05), v(VDD, VSS) - 0.1)
+rdd    VDD   VSS  10k noisy=0
+rbias  IBIAS VSS  500k noisy=0
+.ends pelora_tia

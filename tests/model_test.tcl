@@ -1,0 +1,230 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# model_test.tcl  Known-answer tests of the model bench and its fit
+# ============================================================================
+
+set root    [file normalize [file join [file dirname [info script]] ..]]
+set cases   [file join $root tests cases model]
+set scratch [file join $root build tests model]
+source [file join $root model measure.tcl]
+
+# ----------------------------------------------------------------------------
+# Whole bench on stand-ins
+# ----------------------------------------------------------------------------
+# Returns {status figures output} of model/fit.tcl run on a stand-in of the
+# front end, with the environment that signoff would give it.
+
+proc run_bench {name standin} {
+    global root cases scratch env
+    set dir [file join $scratch $name]
+    file delete -force $dir
+    file mkdir $dir
+    set env(SIGNOFF_DIR)     $dir
+    set env(SIGNOFF_HEADER)  [file join $cases header.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases empty.spice]
+    set env(SIGNOFF_VDD)     1.2
+    set env(SIGNOFF_CORNER)  $name
+    set status [catch {
+        exec tclsh [file join $root model fit.tcl] --top [file join $cases $standin] 2>@1
+    } output]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s+=\s+(\S+)\s*$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+proc expect_figures {name standin expected} {
+    lassign [run_bench $name $standin] status figures output
+    if {$status} { return [list 0 "bench failed: [lindex [split $output \n] end]"] }
+    set ok 1
+    set notes {}
+    foreach {key value tolerance} $expected {
+        if {![dict exists $figures $key]} {
+            set ok 0
+            lappend notes "$key not printed"
+            continue
+        }
+        set figure [dict get $figures $key]
+        if {![string is double -strict $figure] || abs($figure - $value) > $tolerance} {
+            set ok 0
+        }
+        lappend notes "$key = $figure ($value +- $tolerance)"
+    }
+    return [list $ok [join $notes ", "]]
+}
+
+proc expect_refusal {name standin text} {
+    lassign [run_bench $name $standin] status figures output
+    set ok [expr {$status != 0 && [dict size $figures] == 0
+                  && [string first $text $output] >= 0}]
+    return [list $ok "status $status, [dict size $figures] figures, [lindex [split $output \n] 0]"]
+}
+
+# ----------------------------------------------------------------------------
+# Measures on synthetic data
+# ----------------------------------------------------------------------------
+
+proc expect_error {script text} {
+    set status [catch {uplevel #0 $script} message]
+    return [list [expr {$status && [string first $text $message] >= 0}] \
+        [expr {$status ? "refused: $message" : "accepted: $message"}]]
+}
+
+proc expect_value {script value tolerance} {
+    if {[catch {uplevel #0 $script} result]} { return [list 0 "error: $result"] }
+    return [list [expr {abs($result - $value) <= $tolerance}] "$result ($value +- $tolerance)"]
+}
+
+proc expect_pair {script values tolerance} {
+    if {[catch {uplevel #0 $script} result]} { return [list 0 "error: $result"] }
+    set ok 1
+    foreach got $result want $values {
+        if {$got eq "" || $want eq "" || abs($got - $want) > $tolerance * abs($want)} { set ok 0 }
+    }
+    return [list $ok "$result ($values, within [expr {100 * $tolerance}] %)"]
+}
+
+# Frequency points and magnitudes of 100k / (1 + s/(w0 q) + s^2/w0^2)
+proc two_poles {f0 q} {
+    set frequencies {}
+    set magnitudes {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set f [expr {1e3 * 10 ** ($i / 50.0)}]
+        set x [expr {$f / $f0}]
+        lappend frequencies $f
+        lappend magnitudes [expr {1e5 / sqrt((1 - $x * $x) ** 2 + ($x / $q) ** 2)}]
+    }
+    return [list $frequencies $magnitudes]
+}
+
+# DC sweep of -8 to 20 uA through 100 kOhm from 0.3 V, clipped at the levels
+proc clipped_sweep {low high} {
+    set currents {}
+    set outs {}
+    for {set i 0} {$i <= 112} {incr i} {
+        set current [expr {-8e-6 + $i * 0.25e-6}]
+        lappend currents $current
+        lappend outs [expr {min(max(0.3 + 1e5 * $current, $low), $high)}]
+    }
+    return [list $currents $outs]
+}
+
+# Step from 0.3 V to a final level through one 100 ns pole, edge at 1 us
+proc step_wave {final} {
+    set times {}
+    set outs {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 2e-9}]
+        lappend times $t
+        if {$t <= 1e-6} {
+            lappend outs 0.3
+        } else {
+            lappend outs [expr {0.3 + ($final - 0.3) * (1 - exp(-($t - 1e-6) / 100e-9))}]
+        }
+    }
+    return [list $times $outs]
+}
+
+file mkdir $scratch
+set garbled [file join $scratch garbled.txt]
+set file [open $garbled w]
+puts $file " 1.0e3 9.9e4 -4.7e1\n 1.1e3 ngspice stopped\n"
+close $file
+set narrow [file join $scratch narrow.txt]
+set file [open $narrow w]
+puts $file " 1.0e3 9.9e4\n 1.1e3 9.9e4\n"
+close $file
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+# The 3 dB point of two poles solves (1 - x^2)^2 + (x/q)^2 = 10^0.3 with
+# x = f/f0: 1.271185 MHz for q = 1 at 1 MHz and 3 MHz sqrt(10^0.15 - 1) =
+# 1.926873 MHz for q = 0.5. 4kT/100k at 300.15 K is (0.40714 pA)^2 per Hz.
+
+set tests {
+    bench_q1 {expect_figures bench_q1 tia_q1.spice {
+        f0_mhz 1.0 0.005  q 1.0 0.005  bw_0ua_mhz 1.271185 0.005
+        bw_4ua_mhz 1.271185 0.005  zt_kohm 100.0 0.01  vlow_mv 50.0 0.5
+        headroom_mv 100.0 0.5  in_density_pa 0.40714 0.004  idd_ua 120.0 0.1
+        rbias_kohm 500.0 1.0  bw_error_pct 0.0 0.5  noise_error_pct 0.0 1.0
+        clip_error_mv 0.0 1.0  zt_error_pct 0.0 0.01}}
+    bench_q05 {expect_figures bench_q05 tia_q05.spice {
+        f0_mhz 3.0 0.015  q 0.5 0.0025  bw_0ua_mhz 1.926873 0.005
+        model_bw_0ua_mhz 1.926873 0.005  bw_error_pct 0.0 0.5
+        in_density_pa 0.40714 0.004  noise_error_pct 0.0 1.0}}
+    bench_unclipped {expect_refusal bench_unclipped tia_unclipped.spice "OUT never stops rising"}
+    bench_broken    {expect_refusal bench_broken tia_broken.spice "ngspice"}
+
+    table_missing {expect_error {read_table /nonexistent/ac_0ua.txt 3} "missing file"}
+    table_garbled {expect_error [list read_table $garbled 3] "not a number"}
+    table_narrow  {expect_error [list read_table $narrow 3] "columns expected"}
+    figure_missing {expect_error {figure {in_0ua 1e-9} in_4ua} "no figure in_4ua"}
+    figure_garbled {expect_error {figure {in_0ua nan(ind)} in_0ua} "not a number"}
+
+    bandwidth_q1  {expect_value {bandwidth {*}[two_poles 1e6 1.0]} 1.271185e6 2e3}
+    bandwidth_q05 {expect_value {bandwidth {*}[two_poles 3e6 0.5]} 1.926873e6 2e3}
+    bandwidth_flat {expect_error {bandwidth {1e3 1e4 1e5} {1e5 1e5 0.9e5}} "never falls"}
+    fit_peaked {expect_pair {
+        lassign [two_poles 2e6 1.5] f m; fit_poles $f $m [bandwidth $f $m]} {2e6 1.5} 0.002}
+    fit_damped {expect_pair {
+        lassign [two_poles 2e6 0.3] f m; fit_poles $f $m [bandwidth $f $m]} {2e6 0.3} 0.002}
+
+    clip_known   {expect_pair {clip_levels {*}[clipped_sweep 0.004 1.19] 1e5} {0.004 1.19} 1e-6}
+    clip_never   {expect_error {clip_levels {*}[clipped_sweep -10 10] 1e5} "never stops rising"}
+    clip_floor   {expect_error {clip_levels {*}[clipped_sweep -10 1.19] 1e5} "never stops falling"}
+
+    delay_rising  {expect_value {step_delay {*}[step_wave 0.7] 1e-6} 69.31e-9 1e-9}
+    delay_falling {expect_value {step_delay {*}[step_wave -0.1] 1e-6} 69.31e-9 1e-9}
+    delay_never   {expect_error {step_delay {*}[step_wave 0.3] 1e-6} "never crosses"}
+
+    worst_last  {expect_value {worst_error_pct {{100 101} {100 95}}} 5.0 1e-9}
+    worst_first {expect_value {worst_error_pct {{100 95} {100 101}}} 5.0 1e-9}
+    worst_none  {expect_error {worst_error_pct {}} "nothing to compare"}
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+set misses {}
+set listed [file join $cases misses.txt]
+if {[file isfile $listed]} {
+    foreach line [split [read_text $listed] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        regexp {^(\S+)\s*(.*)$} $line -> name reason
+        dict set misses $name $reason
+    }
+}
+
+set passed 0
+set failed 0
+set names [dict keys $tests]
+if {$argc > 0} { set names $argv }
+foreach name $names {
+    if {![dict exists $tests $name]} {
+        puts "FAIL $name: no such case"
+        incr failed
+        continue
+    }
+    if {[catch {eval [dict get $tests $name]} result]} {
+        set result [list 0 "runner error: $result"]
+    }
+    lassign $result ok text
+    if {$ok} {
+        incr passed
+        puts "PASS $name: $text"
+    } elseif {[dict exists $misses $name]} {
+        puts "MISS $name: $text (listed: [dict get $misses $name])"
+    } else {
+        incr failed
+        puts "FAIL $name: $text"
+    }
+}
+
+puts "model: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
