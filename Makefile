@@ -105,3 +105,22 @@ crossings: netlist layout
 	  signoff run crossings/crossings.toml --only spec --out build/crossings/run -j 4 || status=$$?; \
 	  tclsh crossings/report.tcl build/crossings/run doc/crossings.rst || exit 1; \
 	  exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# Outside CI. The plots need matplotlib, which is installed from PyPI into
+# build/venv and never into the system's Python. The layout picture is made
+# from the GDS before EXTBlock, as doc/tia_core.png always was.
+
+.PHONY: plots
+
+VENV      := build/venv
+PLOTS_RUN := build/plots
+
+plots: netlist layout
+	@$(VENV)/bin/python -c "import matplotlib, numpy" 2>/dev/null || \
+	  { python3 -m venv $(VENV) && $(VENV)/bin/pip install -q matplotlib; }
+	signoff sim signoff/pelora.toml model --out $(PLOTS_RUN) -j 2
+	$(VENV)/bin/python scripts/datasheet_plots.py $(PLOTS_RUN) doc/plots
+	$(PYTHON) scripts/layout_png.py build/layout/tia_core.gds doc/tia_core.png
