@@ -66,6 +66,7 @@ build/layout/tia_core.fixed.gds: $(wildcard layout/*.tcl) scripts/extblock.py
 test: netlist
 	tclsh tests/run.tcl
 	tclsh tests/model_test.tcl
+	tclsh tests/records_test.tcl
 
 # The rule script reads the core before EXTBlock is added, which neither rule
 # looks at.
@@ -124,3 +125,27 @@ plots: netlist layout
 	signoff sim signoff/pelora.toml model --out $(PLOTS_RUN) -j 2
 	$(VENV)/bin/python scripts/datasheet_plots.py $(PLOTS_RUN) doc/plots
 	$(PYTHON) scripts/layout_png.py build/layout/tia_core.gds doc/tia_core.png
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+# Outside CI. The model is fitted at each corner by the model bench, and both
+# records run on that fit. A record is written with its misses, the other
+# corners still run, and the target then fails.
+
+CORNERS ?= tt ss_hot
+
+.PHONY: records records-test
+
+records: netlist layout records-test
+	@status=0; for corner in $(CORNERS); do \
+	  signoff sim signoff/pelora.toml model --corner $$corner \
+	    --out build/records/$$corner/fit -j 1 || { status=1; continue; }; \
+	  for record in dc_transfer encoder; do \
+	    tclsh records/record.tcl $$record $$corner build/records/$$corner/fit \
+	      doc/records/$${record}_$$corner.rst || status=1; \
+	  done; \
+	done; exit $$status
+
+records-test:
+	tclsh tests/records_test.tcl

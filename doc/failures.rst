@@ -109,3 +109,40 @@ finds no pair with shielding on, because the wide part's edges lie on the
 line's own edges. That is the likely cause in the deck too, which was not
 traced further. The own measurement runs the check unshielded, and
 known-answer cases hold it.
+
+11. Integrated noise of a flat density
+--------------------------------------
+
+The first fit of the model's white noise divided the transistors' excess
+mean square by the 2 MHz band, and the model then read 2 % to 4 % noisier
+than the transistors in the same deck. ngspice's integrated input noise is
+not the plain integral of a flat density where the gain falls inside the
+band (a 100 kOhm resistor with 1 pF reads 0.6 % high). The fit now runs
+the model once without its own noise and once with a first guess, and
+scales the density from the two, so the same integration serves both.
+
+12. Uniform noise samples in the encoder record
+-----------------------------------------------
+
+The seeded input noise of the encoder record came out with a standard
+deviation of 0.58 of the intended one, because trrandom type 1 is uniform.
+The record uses type 2, which is gaussian, and its OUT noise then matches
+the model's density and noise bandwidth.
+
+13. Record seed ignored
+-----------------------
+
+ngspice keeps the first `.option seed` that it reads and only warns about
+later ones, so the corner header's seed overrode the record's own, and
+`set rndseed` had no effect either. The record's fixture now sets its seed
+ahead of the header, and the record script checks the seed that the run
+reports.
+
+14. Warnings taken as failures
+------------------------------
+
+The first DC record at ss_hot stopped on a singular-matrix warning at an
+extracted rppd body net, although gmin stepping had converged. The record
+script now fails on error, fatal, aborted and time-step lines, a non-zero
+exit and incomplete data, and says whether a run fell back to a transient
+operating point.

@@ -1,0 +1,28 @@
+* encoder.sp  Long encoder pattern with seeded input noise
+* ============================================================================
+* fixture.spice is written beside this deck by records/record.tcl. It holds
+* the seed, the corner's header, the front end as model or transistors, the
+* bench sources, the stop time and the noise sigma.
+
+.include fixture.spice
+vpds pds 0 0
+vph  in inph 0
+iph  inph 0 dc 0 pulse(0 4u 1u 20n 20n 1.98u 4u)
+xdut vdd vss ibias vref in out pd pelora_tia
+
+* input noise
+* The model's white_noise is silent in a transient, so its input noise is
+* added here as 10 ns gaussian samples (trrandom type 2), which take their
+* seed from the first seed option of the deck.
+inoise 0 in dc 0 trrandom(2 10n 0 {noise_sigma} 0)
+
+.control
+echo "rndseed = $rndseed"
+save v(out) i(vph)
+tran 10n $&stop_time
+linearize v(out) i(vph)
+set wr_singlescale
+set wr_vecnames
+wrdata encoder.txt v(out) i(vph)
+.endc
+.end

@@ -1,0 +1,49 @@
+# Records on the model
+
+## 1. Operation
+
+The records are runs too long for CI, made on the fitted Verilog-A model of the front end and kept in doc/records/ whatever their result. `make records` fits the model at each corner of `CORNERS` (tt and ss_hot by default) with the model bench, `signoff sim signoff/pelora.toml model --corner C --out build/records/C/fit -j 1`, and then runs both records on that fit:
+
+    tclsh records/record.tcl dc_transfer C build/records/C/fit doc/records/dc_transfer_C.rst
+    tclsh records/record.tcl encoder C build/records/C/fit doc/records/encoder_C.rst
+
+record.tcl reads the fit from build/records/C/fit/spec/model/C/ (the corner's header, the transistor netlists, the compiled model and its card) and runs the decks of this folder in build/records/C/, one ngspice thread each. Every run folder gets the kit's start-up file and a fixture.spice, which places either the fitted model or the transistors (tia_core extracted, tia_bias as a schematic, under spice/pelora_tia.spice) between the sources of bench/sources.inc. The exit status is 0 for a record without a miss and 1 for a record that lists one. A missing file, an unreadable card or waveform, an ngspice error, an incomplete run or a seed that did not take writes no record and exits with 2.
+
+The two records run the decks below.
+
+| Record | Deck | Runs |
+|---|---|---|
+| dc_transfer_C.rst | dc_transfer.sp | 0 to 6 uA in 10 nA steps on the model and on the transistors |
+| encoder_C.rst | encoder.sp | 2000 edges with input noise on the model, twice, and the first 6 edges without noise on the model and on the transistors |
+
+At tt and ss_hot a DC record takes about 6 s and an encoder record a little over 1 min on one thread. Most of it goes to the two long model runs (17 s to 19 s each) and to the transistor check (30 s to 38 s). With both fits, `make records` took under 4 min for the two corners.
+
+## 2. Measurements
+
+The chord error is the slope from the dark point to each sweep point against the card's zt, and its largest magnitude over 0 to 4 uA is held to the zt_error limit of 0.5 %. The clip begins where the chord error first reaches -1 %, which puts OUT 1 % of the ideal swing below the line of slope zt through the dark point. It is interpolated between sweep points. The best straight line is a least-squares fit over the whole sweep. The check point is the end of the sweep, or the first point past the clip.
+
+The encoder pattern is the encoder testbench's, 0 to 4 uA at 250 kHz with 20 ns edges. The model's white_noise is silent in a transient, so the deck adds a current source at IN with trrandom gaussian samples every 10 ns of sigma = sqrt(in_psd / (2 x 10 ns)), seeded by the first `.option seed` of the deck. Input edges are the crossings of half the input's swing. Each settled level is OUT averaged over the 200 ns before the next input edge starts, and each step between two levels is compared with 4 uA through the card's zt. The worst error is held to the function row's limit of 1 %, and the typical error is the median magnitude. Each delay runs from the input's 50 % point to OUT's crossing of the middle between the levels on either side of the edge. The transient runs with a 10 ns step, which at tt puts every delay about 0.1 ns later on the model and 0.04 ns later on the transistors than a 1 ns step does.
+
+## 3. Tests
+
+`tclsh tests/records_test.tcl` tests the measurements without a simulation. Each case in tests/cases/records/ names a measure, either settings of a synthetic waveform or an input file, and the figures expected within an absolute tolerance, or `fails`. The synthetic waveforms are written to build/tests/records/ in ngspice's wrdata layout and read back through the records' own reader. The script prints one line per case and `records: N passed, M failed`, and exits with 1 when a case fails that tests/cases/records/misses.txt does not list. The cases are listed below.
+
+| Case | Input | Known answer |
+|---|---|---|
+| encoder_delays | 30 ns rising and 50 ns falling delay | Means 30 and 50 ns, no spread, no step error |
+| encoder_jitter | Rising 28, 32, 30, 30 ns and falling 50, 53, 47 ns, cycled | Sigma 1.633 and 2.449 ns, peak-to-peak 4 and 6 ns |
+| encoder_settled | Every step 0.6 % short | Worst -0.6 %, typical 0.6 % |
+| encoder_creep | A tenth of each step rises until the next edge | Worst -1.0363 %, mean -1.0103 % |
+| encoder_worst_first | Edge 1 at 1.5 %, the others at 0.2 % | Worst 1.5 % at edge 1 |
+| encoder_worst_last | Edge 20 at -1.2 %, the others at -0.2 % | Worst -1.2 % at edge 20 |
+| encoder_flat | No input step | Fails |
+| encoder_missing | No file | Fails |
+| encoder_garbled | nan in OUT | Fails |
+| dc_curve | 0.3 V + 100 kOhm (i - 1000 i^2) | Chord -0.4 % at 4 uA, line 99.4 kOhm, deviation -0.599 mV, no clip |
+| dc_offset | 10 uV above the line past zero light | Chord +1 % at 10 nA |
+| dc_clip | Clipped at 0.8 V | Clip at 5.0505 uA, check point 5.06 uA |
+| dc_missing | No file | Fails |
+| dc_garbled | A line cut short | Fails |
+| card_values | Continued card with meg and m suffixes | zt, vos, f0, in_psd, sigma 4.1833 nA |
+| card_garbled | zt typed with a letter l | Fails |
+| card_no_psd | No in_psd | Fails |
