@@ -15,7 +15,7 @@ PYTHON   ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout check test rules rules-test signoff pending clean
+.PHONY: all netlist layout check test rules rules-test signoff release pending clean
 
 all: netlist layout
 	@for bench in dc ac encoder; do \
@@ -80,12 +80,19 @@ rules-test:
 signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# The release bars add to every check that nothing may stand open.
+release: netlist layout
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config --release || status=1; done; exit $$status
+
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@if [ -s signoff/pending ]; then echo "signoff/pending:"; cat signoff/pending; \
+	  else echo "signoff/pending: no open rows"; fi
 
 check: netlist test rules-test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	  $(MAKE) --no-print-directory rules || status=1; \
+	  $(MAKE) --no-print-directory release || status=1; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -57,7 +57,7 @@ which carries junction areas but no wire loads inside the core.
 | function | at most 1 % | 0.26 % | ff_hot | extracted core | |
 | startup | at most 20 us | 1.36 us | ss_cold | extracted core | |
 | bandwidth_0v9 (stretch) | at least 2 MHz | 3.15 MHz | tt, 0.9 V | extracted core | 3.14 MHz |
-| model_bandwidth | at most 10 % | not built | | model | |
+| model_bandwidth | at most 10 % | 1.26 % | ss_hot | model against extracted core | |
 
 The project's own rows hold the mirrors' copy error at 1.0 V, where the
 active mirrors matter, and its mean at every corner, so that a mirror stuck
@@ -72,8 +72,18 @@ at a rail cannot pass on a small sigma. They come from the same run.
 | copy_out_mean | mean within 2 % | 0.97 % | ff_hot, 40 samples | schematic |
 | copy_out_zero_mean | mean within 2 % | 0.98 % | ff_hot, 40 samples | schematic |
 
-The model does not exist yet, and its row stands in signoff/pending, which
-`make check` prints.
+The planted faults are patches in tests/faults/ that signoff applies to a
+copy of the project. Each must fail the row that it names, and each does
+in the same run.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| acm_tail_inputs_swapped | acm_amp's inputs swapped in acm_tail, so the tail loop has positive feedback | copy_tail_mean |
+| cf_twice_its_units | Cf drawn at twice its unit's area, which halves the bandwidth and moves the model's f0 | bandwidth |
+| core_rail_without_ties | the NMOS row's substrate rail of the core drawn without ties | own LU.b measurement |
+
+Nothing stands in signoff/pending. The datasheet, doc/datasheet.rst, gives
+every figure with its minimum, typical and maximum over the corners.
 
 ## Drawn core
 
@@ -116,23 +126,52 @@ at seven crossings of process, supply, temperature and passives with the
 extracted core, and doc/crossings.rst records every figure. Every row is met
 there.
 
+## Behavioural model
+
+model/pelora_tia.va is a Verilog-A model of the front end for OpenVAF, with
+the ports of pelora_tia. It holds IN at VREF and gives OUT through the
+transimpedance and two poles, clipped softly between a low level and a
+headroom below VDD, with white input noise current, the supply current and
+power-down. The model bench (`model` in signoff/pelora.toml, run by
+model/fit.tcl) fits its parameters at each corner from its own transistor
+runs on the extracted core, compiles it with openvaf and runs it through
+the same decks. Its bandwidth is within 1.26 % of the transistors at every
+corner (row model_bandwidth), its integrated noise within 0.08 % and its
+clip levels within 0.1 mV. Its step runs 7 % to 9 % early, because the
+poles above the bandwidth are not modelled. The fitted parameters of every
+corner are listed in the datasheet.
+
+Records too long for CI run on the fitted model with `make records`: the
+DC transfer from 0 to 6 uA in 10 nA steps and 2000 edges of the encoder
+pattern with seeded input noise, each at tt and ss_hot with one point
+checked against the transistors. They are kept in doc/records/.
+
 ## Use
 
 `make` netlists the schematics and runs the front end at typical through
 the dc, ac and encoder testbenches. `make layout` draws the core in
 build/layout. `make check` builds everything, runs the own tests of the
-testbenches' measurements (`tclsh tests/run.tcl`) and of the rule
-measurement, runs `signoff run` on each configuration in signoff/ and the
-rule measurement on the drawn core, and prints signoff/pending.
-CI runs `bash .ci/run`, which installs what is missing and calls
-`make check`.
+testbenches' measurements (`tclsh tests/run.tcl`), of the model fit
+(`tclsh tests/model_test.tcl`), of the records (`tclsh
+tests/records_test.tcl`) and of the rule measurement, runs `signoff run`
+and then `signoff run --release` on each configuration in signoff/ and the
+rule measurement on the drawn core, and prints signoff/pending. CI runs
+`bash .ci/run`, which installs what is missing and calls `make check`. On a
+clean clone its last line reads:
 
-The project needs these tools on PATH: xschem, ngspice, Magic, tclsh with
-tcllib, GNU make, patch, Python with KLayout's module (klayout), and
-`signoff`, the sign-off command of this machine. The IHP
+```
+signoff/pending: no open rows
+```
+
+Outside CI, `make records` writes the long records, `make plots` the
+datasheet plots (with matplotlib from PyPI in build/venv) and
+`make crossings` the crossings report.
+
+The project needs these tools on PATH: xschem, ngspice, Magic, OpenVAF
+(openvaf), tclsh with tcllib, GNU make, patch, Python with KLayout's module
+(klayout), and `signoff`, the sign-off command of this machine. The IHP
 SG13G2 PDK must be in $PDK_ROOT (default /opt/pdk). Only SIGNOFF PASS, the
-last line of `signoff run`, is signed off. While items stand in
-signoff/pending, the verdict is SIGNOFF OPEN.
+last line of `signoff run`, is signed off.
 
 ## Repository
 
@@ -144,8 +183,10 @@ The folders follow the flow from schematic to sign-off.
 | spice/ | pelora_tia.spice, the hand-written top |
 | layout/ | Magic Tcl scripts of the drawn cells |
 | bench/ | ngspice testbenches and their shared fixtures |
-| scripts/ | the EXTBlock step, the rule measurement and the layout picture |
+| model/ | the Verilog-A model, the model bench and its decks |
+| records/ | the long records on the model, their decks and script |
+| scripts/ | the EXTBlock step, the rule measurement, the layout picture and the datasheet plots |
 | signoff/ | pelora.toml, tia_core.toml, the locked limits and the pending list |
 | crossings/ | the crossings configuration and its report script |
 | tests/ | own tests of the measurements, their cases, and the planted faults |
-| doc/ | design review, design failures, crossings and the layout picture |
+| doc/ | datasheet and its plots, records, design review, design failures, crossings |

@@ -200,3 +200,27 @@ The cases and their known answers are listed in the table below. Each distance i
 | `garbled_values`    | Text in place of a figure                                 | Fails                                                              |
 | `no_pair_vdsat`     | A pair VDSAT missing at `a_cold`                          | Fails                                                              |
 | `no_sigma`          | The `copy_tail` sigma missing                             | Fails                                                              |
+
+## 9. Model bench
+
+`tclsh tests/model_test.tcl` (run by `make test`) holds the model bench, model/fit.tcl, and its measures in model/measure.tcl. The bench cases run the whole bench as signoff would, with `SIGNOFF_DIR` in `build/tests/model/`, the header `tests/cases/model/header.spice` (1.2 V, 27 C), an empty cell netlist, and a stand-in of pelora_tia from `tests/cases/model/` in place of spice/pelora_tia.spice (`fit.tcl --top FILE`). The stand-ins hold IN at VREF with an ideal source, sense the photocurrent through 100 kOhm, and set two poles with a series RLC whose resistor is noiseless, so that the only noise of the front end is a 100 kOhm resistor across the input ammeter. The other cases call the measures on synthetic data. The runner prints one line per case and closes with `model: N passed, M failed`. A failing case that is listed in `tests/cases/model/misses.txt` prints MISS and does not count. No case is listed.
+
+| Case              | Input                                          | Known answer                                                             |
+|-------------------|------------------------------------------------|--------------------------------------------------------------------------|
+| `bench_q1`        | `tia_q1`: Q = 1 at 1 MHz, OUT held within 50 mV and VDD - 100 mV | f0 1 MHz, q 1, 3 dB at 1.271185 MHz, clip levels, 0.40714 pA/sqrt(Hz), 120 uA, 500 kOhm, model errors near zero |
+| `bench_q05`       | `tia_q05`: Q = 0.5 at 3 MHz                    | f0 3 MHz, q 0.5, 3 dB at 1.926873 MHz on both views                      |
+| `bench_unclipped` | `tia_unclipped`: no clip                       | fails with "OUT never stops rising", no figure                           |
+| `bench_broken`    | `tia_broken`: an undefined cell                | fails on the simulation, no figure                                       |
+| `table_*`         | missing file, text in a row, two columns       | refused                                                                  |
+| `figure_*`        | missing figure, `nan(ind)`                     | refused                                                                  |
+| `bandwidth_*`     | two poles at Q = 1 and 0.5, a flat response    | 3 dB points as above within 0.2 %, the flat one refused                  |
+| `fit_peaked`, `fit_damped` | two poles at 2 MHz, Q = 1.5 and 0.3   | f0 and q within 0.2 %                                                    |
+| `clip_*`          | 100 kOhm sweep clipped at 4 mV and 1.19 V, unclipped, clipped on top only | both levels, refused, refused                     |
+| `delay_*`         | steps through a 100 ns pole, up and down, no step | 69.31 ns both ways, refused                                           |
+| `worst_*`         | errors of 1 % and 5 % in both orders, none     | 5 % both ways, refused                                                   |
+
+The 3 dB point solves (1 - x^2)^2 + (x/q)^2 = 10^0.3 with x = f/f0, as the ac testbench measures it.
+
+## 10. Records
+
+The measurements of the long records (records/record.tcl) are tested by `tclsh tests/records_test.tcl` on synthetic waveforms in `tests/cases/records/`, also run by `make test`. The cases are listed in the README of records/.
