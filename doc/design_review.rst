@@ -82,9 +82,15 @@ schematic.
    * - DR7
      - the model's clip level and second pole would come from no bench
      - medium
-     - not built yet. The model bench will run its own decks and overdrive
-       the input
-     - pending (model)
+     - the model bench runs its own dc, ac, noise and step decks on the
+       extracted core at each corner. The dc deck sweeps the photocurrent
+       from -8 uA to 20 uA and takes both clip levels where OUT stops
+       moving, failing when it never does, and q comes from a fit of the
+       magnitude up to the -3 dB point at 0 and 4 uA
+     - row model_bandwidth, at most 1.26 % at ss_hot. The planted fault
+       cf_twice_its_units moves the model's f0 and is caught by the
+       bandwidth row. The model bench's own tests hold the fit on stand-ins
+       of known poles and clip, and refuse one that never clips
    * - DR8
      - a 10 MOhm bias source impedance moves every current by 6 to 8% with
        the supply
