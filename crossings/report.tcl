@@ -5,6 +5,7 @@
 
 package require json
 package require csv
+source [file join [file dirname [file normalize [info script]]] .. scripts text.tcl]
 
 if {$argc < 2 || $argc > 3} {
     puts stderr "usage: tclsh crossings/report.tcl RUN_FOLDER OUTPUT \[CONFIG\]"
@@ -38,14 +39,6 @@ set recorded_rows {
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
-
-proc read_text {path} {
-    if {![file isfile $path]} { error "missing file $path" }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
 
 proc config_value {text} {
     if {[regexp {^"([^"]*)"$} $text -> string]} { return $string }
@@ -262,38 +255,6 @@ foreach row $sample_rows {
 # ----------------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------------
-
-proc paragraph {text} {
-    set lines {}
-    set line ""
-    foreach word [regexp -all -inline {\S+} $text] {
-        if {$line ne "" && [string length "$line $word"] > 76} {
-            lappend lines $line
-            set line $word
-        } else {
-            set line [string trim "$line $word"]
-        }
-    }
-    lappend lines $line
-    return "[join $lines \n]\n"
-}
-
-proc list_table {widths header rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: $widths" ""]
-    foreach row [linsert $rows 0 $header] {
-        set first 1
-        foreach cell $row {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    return "[join $lines \n]\n"
-}
-
-proc section {number title} {
-    set heading "$number. $title"
-    return "$heading\n[string repeat - [string length $heading]]\n"
-}
 
 # Crossings whose run logs show the transient fallback of the operating point
 proc fallback_crossings {bench} {

@@ -7,20 +7,7 @@ set root    [file normalize [file join [file dirname [info script]] ..]]
 set inputs  [file join $root tests cases crossings]
 set scratch [file join $root build tests crossings]
 set script  [file join $root crossings report.tcl]
-
-proc read_text {path} {
-    if {![file isfile $path]} { error "missing file $path" }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc write_text {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
+source [file join $root scripts text.tcl]
 
 # ----------------------------------------------------------------------------
 # Cases

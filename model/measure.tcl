@@ -8,13 +8,7 @@
 # Simulation output
 # ----------------------------------------------------------------------------
 
-proc read_text {path} {
-    if {![file isfile $path]} { error "missing file $path" }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] .. scripts text.tcl]
 
 # Rows of a wrdata file, each with exactly the given number of numbers
 proc read_table {path columns} {

@@ -4,6 +4,7 @@
 # ============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts text.tcl]
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -34,19 +35,6 @@ set timeout         3600
 # Inputs
 # ----------------------------------------------------------------------------
 
-proc read_text {path} {
-    if {![file isfile $path]} { error "missing file $path" }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc write_text {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
 
 # A finite decimal number, as ngspice writes it
 proc finite {text} {
@@ -553,38 +541,6 @@ proc number {format value} {
     set text [format $format $value]
     if {[regexp {^-0\.?0*$} $text]} { set text [string range $text 1 end] }
     return $text
-}
-
-proc paragraph {text} {
-    set lines {}
-    set line ""
-    foreach word [regexp -all -inline {\S+} $text] {
-        if {$line ne "" && [string length "$line $word"] > 76} {
-            lappend lines $line
-            set line $word
-        } else {
-            set line [string trim "$line $word"]
-        }
-    }
-    lappend lines $line
-    return "[join $lines \n]\n"
-}
-
-proc list_table {widths header rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: $widths" ""]
-    foreach row [linsert $rows 0 $header] {
-        set first 1
-        foreach cell $row {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    return "[join $lines \n]\n"
-}
-
-proc section {number title} {
-    set heading "$number. $title"
-    return "$heading\n[string repeat - [string length $heading]]\n"
 }
 
 proc title {name text} {

@@ -190,16 +190,7 @@ set tests {
 # Main
 # ----------------------------------------------------------------------------
 
-set misses {}
-set listed [file join $cases misses.txt]
-if {[file isfile $listed]} {
-    foreach line [split [read_text $listed] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        regexp {^(\S+)\s*(.*)$} $line -> name reason
-        dict set misses $name $reason
-    }
-}
+set misses [read_misses [file join $cases misses.txt]]
 
 set passed 0
 set failed 0

@@ -262,15 +262,7 @@ proc run_case {name} {
 # ----------------------------------------------------------------------------
 # A case whose file cannot be read is a failure, never a listed miss.
 
-set misses {}
-if {[file isfile [file join $cases misses.txt]]} {
-    foreach line [split [read_text [file join $cases misses.txt]] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        regexp {^(\S+)\s*(.*)$} $line -> name reason
-        dict set misses $name $reason
-    }
-}
+set misses [read_misses [file join $cases misses.txt]]
 
 set passed 0
 set failed 0

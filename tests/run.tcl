@@ -7,6 +7,7 @@ set root    [file normalize [file join [file dirname [info script]] ..]]
 set cases   [file join $root tests cases]
 set scratch [file join $root build tests]
 set timeout 300
+source [file join $root scripts text.tcl]
 
 # ----------------------------------------------------------------------------
 # Setup
@@ -27,14 +28,6 @@ proc setup {} {
     close $file
     set env(PDK) ihp-sg13g2
     return $kit
-}
-
-proc read_text {path} {
-    if {![file isfile $path]} { error "missing file $path" }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
 }
 
 # ----------------------------------------------------------------------------
@@ -212,15 +205,7 @@ proc run_case {name} {
 # ----------------------------------------------------------------------------
 # A runner error is never taken as a listed miss.
 
-set misses {}
-if {[file isfile [file join $cases misses.txt]]} {
-    foreach line [split [read_text [file join $cases misses.txt]] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        regexp {^(\S+)\s*(.*)$} $line -> name reason
-        dict set misses $name $reason
-    }
-}
+set misses [read_misses [file join $cases misses.txt]]
 
 set passed 0
 set failed 0
