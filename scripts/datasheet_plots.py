@@ -209,40 +209,22 @@ def plot_noise(data, corners, folder):
     save(figure, folder, "noise_density.png")
 
 
-def plot_dc(data, corners, folder):
-    figure, axes = frame(
-        "DC transfer, transistors (solid) and model (dashed)",
-        f"{SOURCE}\n{TRANSISTORS} {MODEL}.")
+def plot_views(data, corners, folder, key, title, note, xlim, xlabel, name):
+    """Transistors solid and model dashed at the compared corners, against
+    the sweep in micro-units (uA or us)."""
+    figure, axes = frame(title, note)
     for corner in COMPARED:
-        for key, style, view in (("dc", "-", "transistors"),
-                                 ("model_dc", "--", "model")):
-            table = data[corner][key]
+        for table_key, style, view in ((key, "-", "transistors"),
+                                       ("model_" + key, "--", "model")):
+            table = data[corner][table_key]
             axes.plot(table[:, 0] * 1e6, table[:, 1], color=COLOURS[corner],
                       linestyle=style, linewidth=1.2,
                       label=f"{corners[corner]}, {view}")
-    axes.set_xlim(-8, 20)
-    axes.set_xlabel("Photocurrent (\u00b5A)", fontsize=9)
+    axes.set_xlim(*xlim)
+    axes.set_xlabel(xlabel, fontsize=9)
     axes.set_ylabel("V(OUT) (V)", fontsize=9)
     axes.legend(fontsize=8, loc="lower right", frameon=False)
-    save(figure, folder, "dc_transfer.png")
-
-
-def plot_step(data, corners, folder):
-    figure, axes = frame(
-        "0 to 4 \u00b5A step, transistors (solid) and model (dashed)",
-        f"{SOURCE}\n{TRANSISTORS} {MODEL}. Photocurrent edges of 20 ns from 1 \u00b5s.")
-    for corner in COMPARED:
-        for key, style, view in (("step", "-", "transistors"),
-                                 ("model_step", "--", "model")):
-            table = data[corner][key]
-            axes.plot(table[:, 0] * 1e6, table[:, 1], color=COLOURS[corner],
-                      linestyle=style, linewidth=1.2,
-                      label=f"{corners[corner]}, {view}")
-    axes.set_xlim(0.9, 1.8)
-    axes.set_xlabel("Time (\u00b5s)", fontsize=9)
-    axes.set_ylabel("V(OUT) (V)", fontsize=9)
-    axes.legend(fontsize=8, loc="lower right", frameon=False)
-    save(figure, folder, "step_response.png")
+    save(figure, folder, name)
 
 
 # ----------------------------------------------------------------------------
@@ -261,5 +243,11 @@ data = read_run(run, corners)
 os.makedirs(target, exist_ok=True)
 plot_zt(data, corners, target)
 plot_noise(data, corners, target)
-plot_dc(data, corners, target)
-plot_step(data, corners, target)
+plot_views(data, corners, target, "dc",
+           "DC transfer, transistors (solid) and model (dashed)",
+           f"{SOURCE}\n{TRANSISTORS} {MODEL}.",
+           (-8, 20), "Photocurrent (\u00b5A)", "dc_transfer.png")
+plot_views(data, corners, target, "step",
+           "0 to 4 \u00b5A step, transistors (solid) and model (dashed)",
+           f"{SOURCE}\n{TRANSISTORS} {MODEL}. Photocurrent edges of 20 ns from 1 \u00b5s.",
+           (0.9, 1.8), "Time (\u00b5s)", "step_response.png")

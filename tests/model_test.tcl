@@ -7,6 +7,7 @@ set root    [file normalize [file join [file dirname [info script]] ..]]
 set cases   [file join $root tests cases model]
 set scratch [file join $root build tests model]
 source [file join $root model measure.tcl]
+source [file join $root tests report_cases.tcl]
 
 # ----------------------------------------------------------------------------
 # Whole bench on stand-ins
@@ -192,30 +193,12 @@ set tests {
 
 set misses [read_misses [file join $cases misses.txt]]
 
-set passed 0
-set failed 0
-set names [dict keys $tests]
-if {$argc > 0} { set names $argv }
-foreach name $names {
-    if {![dict exists $tests $name]} {
-        puts "FAIL $name: no such case"
-        incr failed
-        continue
-    }
-    if {[catch {eval [dict get $tests $name]} result]} {
-        set result [list 0 "runner error: $result"]
-    }
-    lassign $result ok text
-    if {$ok} {
-        incr passed
-        puts "PASS $name: $text"
-    } elseif {[dict exists $misses $name]} {
-        puts "MISS $name: $text (listed: [dict get $misses $name])"
-    } else {
-        incr failed
-        puts "FAIL $name: $text"
-    }
+proc run_test {name} {
+    global tests
+    if {![dict exists $tests $name]} { error "no such case" }
+    return [uplevel #0 [dict get $tests $name]]
 }
 
-puts "model: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+set names [dict keys $tests]
+if {$argc > 0} { set names $argv }
+report_cases model $names $misses run_test

@@ -8,6 +8,7 @@ set cases   [file join $root tests cases]
 set scratch [file join $root build tests]
 set timeout 300
 source [file join $root scripts text.tcl]
+source [file join $root tests report_cases.tcl]
 
 # ----------------------------------------------------------------------------
 # Setup
@@ -207,31 +208,8 @@ proc run_case {name} {
 
 set misses [read_misses [file join $cases misses.txt]]
 
-set passed 0
-set failed 0
 set names [lsort [lmap path [glob -nocomplain -directory $cases *.case] {
     file rootname [file tail $path]
 }]]
 if {$argc > 0} { set names $argv }
-if {$names eq ""} {
-    puts "FAIL no cases in $cases"
-    incr failed
-}
-foreach name $names {
-    set broken [catch {run_case $name} result]
-    if {$broken} { set result [list 0 "runner error: $result"] }
-    lassign $result ok text
-    set listed [dict exists $misses $name]
-    if {$ok} {
-        incr passed
-        puts "PASS $name: $text[expr {$listed ? " (listed miss, now passing)" : ""}]"
-    } elseif {$listed && !$broken} {
-        puts "MISS $name: $text (listed: [dict get $misses $name])"
-    } else {
-        incr failed
-        puts "FAIL $name: $text"
-    }
-}
-
-puts "tests: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report_cases tests $names $misses run_case

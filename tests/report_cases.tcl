@@ -1,0 +1,31 @@
+# ============================================================================
+# report_cases.tcl  Case loop of the own test scripts
+# ============================================================================
+# The command prefix is called with each case name and returns {ok text}.
+# A case that raises an error fails and is never taken as a listed miss.
+
+proc report_cases {label names misses command} {
+    set passed 0
+    set failed 0
+    if {$names eq ""} {
+        puts "FAIL no cases"
+        incr failed
+    }
+    foreach name $names {
+        set broken [catch {uplevel #0 [list {*}$command $name]} result]
+        if {$broken} { set result [list 0 "runner error: $result"] }
+        lassign $result ok text
+        set listed [dict exists $misses $name]
+        if {$ok} {
+            incr passed
+            puts "PASS $name: $text[expr {$listed ? " (listed miss, now passing)" : ""}]"
+        } elseif {$listed && !$broken} {
+            puts "MISS $name: $text (listed: [dict get $misses $name])"
+        } else {
+            incr failed
+            puts "FAIL $name: $text"
+        }
+    }
+    puts "$label: $passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
