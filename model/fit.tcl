@@ -44,20 +44,16 @@ foreach tool {ngspice openvaf} {
 proc prepare {folder includes osdi} {
     global root kit
     file mkdir $folder
-    set file [open [file join $folder .spiceinit] w]
-    puts $file [read_text [file join $kit .spiceinit]]
-    puts $file "set num_threads=1"
-    if {$osdi ne ""} { puts $file "osdi '$osdi'" }
-    close $file
+    set init [list [read_text [file join $kit .spiceinit]] "set num_threads=1"]
+    if {$osdi ne ""} { lappend init "osdi '$osdi'" }
+    write_text [file join $folder .spiceinit] "[join $init \n]\n"
 
     set lines [lmap path $includes { string cat ".include " $path }]
     lappend lines ".include [file join $root bench sources.inc]"
     lappend lines "vidd   vdd   dut_vdd   0"
     lappend lines "vibias ibias dut_ibias 0"
     lappend lines "xdut dut_vdd vss dut_ibias vref in out pd pelora_tia"
-    set file [open [file join $folder dut.inc] w]
-    puts $file [join $lines \n]
-    close $file
+    write_text [file join $folder dut.inc] "[join $lines \n]\n"
 
     foreach deck {dc ac noise step} {
         file copy -force [file join $root model $deck.sp] $folder
@@ -158,9 +154,7 @@ proc write_card {path card} {
     dict for {name value} $card {
         lappend lines [format "+ %-8s = %.6e" $name $value]
     }
-    set file [open $path w]
-    puts $file [join $lines \n]
-    close $file
+    write_text $path "[join $lines \n]\n"
 }
 
 dict with measured {
