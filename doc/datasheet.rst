@@ -724,8 +724,10 @@ model's knee is narrower, so the model reads 3.8 mV high there.
 ----------------
 
 `make check`, which CI runs on every change, runs the own tests of the
-measurements, `signoff run` on signoff/pelora.toml and signoff/tia_core.toml
-and the own layout rule measurement, and prints signoff/pending. The planted
+measurements, the model fit and the records, `signoff run` and
+`signoff run --release` on signoff/pelora.toml and signoff/tia_core.toml,
+and the own layout rule measurement, and prints signoff/pending, which is
+empty. The planted
 faults are acm_tail_inputs_swapped (caught by copy_tail_mean),
 cf_twice_its_units (Cf drawn at twice its area, caught by bandwidth) and
 core_rail_without_ties (caught by the own LU.b measurement). The crossings
