@@ -75,7 +75,7 @@ proc simulate {folder deck} {
     if {[regexp -line {^\s*Error|fatal error|Netlist line no\.} $text line]} {
         error "$deck.sp in $folder: $line"
     }
-    return [read_figures $log]
+    return [parse_figures $text]
 }
 
 proc run_view {folder} {
@@ -93,7 +93,7 @@ proc run_view {folder} {
 # columns: current, OUT, current, VREF, current, supply, current, IBIAS pin
 # voltage, current, IBIAS pin current.
 
-proc measure {folder figures vdd} {
+proc measure {folder figures} {
     set table    [read_table [file join $folder dc.txt] 10]
     set currents [column $table 0]
     set outs     [column $table 1]
@@ -134,7 +134,7 @@ proc measure {folder figures vdd} {
 
 set transistors [file join $dir transistors]
 prepare $transistors [list $header $netlist $top] ""
-set measured [measure $transistors [run_view $transistors] $vdd]
+set measured [measure $transistors [run_view $transistors]]
 
 # ----------------------------------------------------------------------------
 # Fit
@@ -217,7 +217,7 @@ write_card $model_card $card
 
 set model [file join $dir model]
 prepare $model [list $header $model_card] $osdi
-set modelled [measure $model [run_view $model] $vdd]
+set modelled [measure $model [run_view $model]]
 
 # ----------------------------------------------------------------------------
 # Figures

@@ -36,9 +36,9 @@ proc column {rows index} {
 }
 
 # Figures printed as "name = value"
-proc read_figures {path} {
+proc parse_figures {text} {
     set figures {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s+=\s+(\S+)\s*$} $line -> name value]} {
             dict set figures $name $value
         }

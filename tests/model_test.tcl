@@ -28,13 +28,7 @@ proc run_bench {name standin} {
     set status [catch {
         exec tclsh [file join $root model fit.tcl] --top [file join $cases $standin] 2>@1
     } output]
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s+=\s+(\S+)\s*$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    return [list $status $figures $output]
+    return [list $status [parse_figures $output] $output]
 }
 
 proc expect_figures {name standin expected} {

@@ -264,8 +264,4 @@ proc run_case {name} {
 
 set misses [read_misses [file join $cases misses.txt]]
 
-set names [lsort [lmap path [glob -nocomplain -directory $cases *.case] {
-    file rootname [file tail $path]
-}]]
-if {$argc > 0} { set names $argv }
-report_cases records $names $misses run_case
+report_cases records [case_names $cases] $misses run_case

@@ -4,6 +4,15 @@
 # The command prefix is called with each case name and returns {ok text}.
 # A case that raises an error fails and is never taken as a listed miss.
 
+# Cases of a folder of NAME.case files, or those named on the command line
+proc case_names {folder} {
+    global argc argv
+    if {$argc > 0} { return $argv }
+    return [lsort [lmap path [glob -nocomplain -directory $folder *.case] {
+        file rootname [file tail $path]
+    }]]
+}
+
 proc report_cases {label names misses command} {
     set passed 0
     set failed 0

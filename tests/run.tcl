@@ -208,8 +208,4 @@ proc run_case {name} {
 
 set misses [read_misses [file join $cases misses.txt]]
 
-set names [lsort [lmap path [glob -nocomplain -directory $cases *.case] {
-    file rootname [file tail $path]
-}]]
-if {$argc > 0} { set names $argv }
-report_cases tests $names $misses run_case
+report_cases tests [case_names $cases] $misses run_case
