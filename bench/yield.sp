@@ -1,7 +1,8 @@
 * yield.sp  Transimpedance error and bandwidth of one sample
 * ============================================================================
 * A sample meets the specification when the DC error is within 0.5% and
-* both bandwidths reach 2 MHz. The error is taken as in dc.sp.
+* both bandwidths reach 2 MHz. The error is taken as in dc.sp. The dark
+* output against VREF is the untrimmed offset, printed for the datasheet.
 
 .param vdd=1.2
 .include fixture.inc
@@ -9,7 +10,7 @@ vpds pds 0 0
 vph in inph 0
 iph inph 0 dc 0 ac 1
 
-.save v(out) v(in) i(vph)
+.save v(out) v(in) v(vref) i(vph)
 
 .control
 
@@ -20,7 +21,8 @@ iph inph 0 dc 0 ac 1
 dc iph 0 4u 0.5u
 .include chord.inc
 let yield_zt_error_pct = chord_error_pct
-print yield_zt_error_pct
+let offset_mv = 1000*(vo[0] - v(vref)[0])
+print yield_zt_error_pct offset_mv
 
 * ----------------------------------------------------------------------------
 * Bandwidth, dark and at 4 uA
