@@ -61,6 +61,9 @@ The cases and their stand-ins are listed in the table below. Where a bench picks
 | `yield_gain`          | `tia_gain`                  | Gain 100: error 0.9902, closed-loop pole 80.18 MHz, `meets` 0                 |
 | `yield_flat`          | `tia_flat`                  | No 3 dB point: `yield_bw_mhz` 0, `meets` 0                                    |
 | `yield_follower`      | `tia_follower`              | Gain 1, large input swing: 50.0025                                            |
+| `yield_offset_plus`   | `tia_offset_plus`           | +2 mV input offset: `offset_mv` 2.0302 (Rf carries the shunt's 0.3 nA)        |
+| `yield_offset_minus`  | `tia_offset_minus`          | -3 mV input offset: `offset_mv` -2.9703                                       |
+| `yield_offset_short`  | `tia_short`                 | No operating point: no `offset_mv`                                            |
 | `noise_resistor`      | `tia_quiet`                 | 4kT/R of 100 kOhm and 1 GOhm over 1 kHz to 2 MHz: 0.5757 nA                   |
 | `supply_load`         | `tia_supply`                | 100 uA active, 1 uA powered down, plus 1.007 uA into IBIAS                    |
 | `startup_wake`        | `tia_wake`                  | 1 us pole released at 5 us: `settle_us` 4.82                                  |
