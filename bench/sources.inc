@@ -8,12 +8,9 @@ vss vss 0 0
 * Bias, reference and power-down pin
 * ----------------------------------------------------------------------------
 
-ibias vdd ibias 1u
-rbias vdd ibias 100meg
-cbias vdd ibias 0.5p
+.include bias_source.inc
 vref  vrefs 0 0.3
 rref  vrefs vref 1k
-rpd   pds pd 1k
 
 * ----------------------------------------------------------------------------
 * Photodiode and next stage

@@ -22,19 +22,20 @@ T {input diode, self-biased cascode} 200 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 200 -460 0 0 {name=RB[3:0] w=1u l=92.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -490 0 0 {name=l1 lab=IBIAS,rb[2:0]}
 C {lab_pin.sym} 200 -430 0 0 {name=l2 lab=rb[2:0],b}
-T {96 kOhm x 1 uA: the cascode gate sits 96 mV above the mirror gate} 240 -500 0 0 0.2 0.2 {}
+T {96 kOhm x 1 uA: the bottom VDS is this drop plus VGS2 - VGS1} 240 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=M1 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l3 lab=b}
 C {lab_pin.sym} 180 -300 0 0 {name=l4 lab=IBIAS}
 C {lab_pin.sym} 220 -270 0 1 {name=l5 lab=s0}
 C {lab_pin.sym} 220 -300 0 1 {name=l6 lab=VSS}
-T {cascode, long for a low DIBL} 260 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -160 0 0 {name=M2 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, W/L = 10 in weak inversion, long for a low DIBL} 260 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -160 0 0 {name=M2 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -190 0 1 {name=l7 lab=s0}
 C {lab_pin.sym} 180 -160 0 0 {name=l8 lab=b}
 C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 220 -160 0 1 {name=l10 lab=VSS}
-T {32 um2: 2% sigma between sinks} 260 -120 0 0 0.2 0.2 {}
+T {W/L = 1/8 in strong inversion, so VGS2 stays near 0.37 V at ff_hot
+and the bottom VDS clears VDSAT by 70 mV at every corner; 32 um2} 260 -120 0 0 0.2 0.2 {}
 
 T {sinks, one cascoded copy each} 600 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M3 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -42,7 +43,7 @@ C {lab_pin.sym} 620 -330 0 1 {name=l11 lab=IT}
 C {lab_pin.sym} 580 -300 0 0 {name=l12 lab=IBIAS}
 C {lab_pin.sym} 620 -270 0 1 {name=l13 lab=st}
 C {lab_pin.sym} 620 -300 0 1 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -160 0 0 {name=M4 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -160 0 0 {name=M4 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -190 0 1 {name=l15 lab=st}
 C {lab_pin.sym} 580 -160 0 0 {name=l16 lab=b}
 C {lab_pin.sym} 620 -130 0 1 {name=l17 lab=VSS}
@@ -52,7 +53,7 @@ C {lab_pin.sym} 920 -330 0 1 {name=l19 lab=IO}
 C {lab_pin.sym} 880 -300 0 0 {name=l20 lab=IBIAS}
 C {lab_pin.sym} 920 -270 0 1 {name=l21 lab=so}
 C {lab_pin.sym} 920 -300 0 1 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -160 0 0 {name=M6 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -160 0 0 {name=M6 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -190 0 1 {name=l23 lab=so}
 C {lab_pin.sym} 880 -160 0 0 {name=l24 lab=b}
 C {lab_pin.sym} 920 -130 0 1 {name=l25 lab=VSS}
@@ -62,7 +63,7 @@ C {lab_pin.sym} 1220 -330 0 1 {name=l27 lab=IA}
 C {lab_pin.sym} 1180 -300 0 0 {name=l28 lab=IBIAS}
 C {lab_pin.sym} 1220 -270 0 1 {name=l29 lab=sa}
 C {lab_pin.sym} 1220 -300 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -160 0 0 {name=M8 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -160 0 0 {name=M8 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -190 0 1 {name=l31 lab=sa}
 C {lab_pin.sym} 1180 -160 0 0 {name=l32 lab=b}
 C {lab_pin.sym} 1220 -130 0 1 {name=l33 lab=VSS}
@@ -81,14 +82,16 @@ C {lab_pin.sym} 220 210 0 1 {name=l39 lab=PDB}
 C {lab_pin.sym} 180 240 0 0 {name=l40 lab=PD}
 C {lab_pin.sym} 220 270 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 220 240 0 1 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l43 lab=IBIAS}
 C {lab_pin.sym} 580 100 0 0 {name=l44 lab=PD}
 C {lab_pin.sym} 620 130 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=l47 lab=b}
 C {lab_pin.sym} 880 100 0 0 {name=l48 lab=PD}
 C {lab_pin.sym} 920 130 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 920 100 0 1 {name=l50 lab=VSS}
 T {both mirror gates to VSS, so every sink is off} 640 150 0 0 0.2 0.2 {}
+T {M11 and M12: W = 0.3 um at the shortest L leaks least when off
+(0.6 nA each at ff_hot), which the reference would otherwise lose} 640 190 0 0 0.2 0.2 {}

@@ -52,6 +52,11 @@ The cases and their stand-ins are listed in the table below. Where a bench picks
 | `copy_plus`           | `tail_plus`, `out_minus`    | Copy errors +2 and -2 %, offsets +2 and -3 mV, probe voltages                 |
 | `copy_minus`          | `tail_minus`, `out_plus`    | Copy errors -2 and +2 %, offsets -2 and +3 mV                                 |
 | `copy_open`           | `tail_open`, `out_minus`    | X unconnected: no `tail_error_pct`, output mirror still -2 %                  |
+| `bias_worst_last`     | `bias_worst_last`           | Sinks +2, +1 and -3 %: `sink_error_pct` 3, bottom VDS, `v_ibias` 0.302692     |
+| `bias_worst_first`    | `bias_worst_first`          | Sinks -3, +1 and +2 %: `sink_error_pct` 3                                     |
+| `bias_open`           | `bias_open`                 | IO unconnected: `io_error_pct` -100, `sink_error_pct` 100                     |
+| `bias_no_reference`   | `bias_no_reference`         | IBIAS unconnected: no `sink_error_pct`                                        |
+| `bias_short`          | `bias_short`                | No operating point: no `sink_error_pct`                                       |
 | `ac_pole`             | `tia_pole`                  | 2 MHz pole: `bw_mhz` 1.9953, no peaking, 100 kOhm                             |
 | `ac_peak`             | `tia_peak`                  | Q = 1 at 1 MHz: `bw_mhz` 1.2712, peaking 1.249 dB                             |
 | `ac_flat`             | `tia_flat`                  | No 3 dB point: no `bw_mhz`                                                    |
