@@ -9,9 +9,9 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := acm_amp acm_tail acm_out ota_miller tia_fb tia_core tia_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN    := acm_amp acm_tail acm_out tia_fb tia_core
-SIGNED   := tia_core acm_out
-TOPS     := tia_core
+DRAWN    := acm_amp acm_tail acm_out tia_fb tia_core tia_bias
+SIGNED   := tia_core acm_out tia_bias
+TOPS     := tia_core tia_bias
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(wildcard signoff/*.toml)

@@ -23,32 +23,6 @@ proc row {generator x y w l gap devices} {
     return [expr {$x - $gap}]
 }
 
-# Gate bars of neighbouring devices joined in metal1
-proc gates {first last} {
-    lassign [bar $first] y1 y2
-    rect metal1 [lindex [strips $first all] 0] $y1 [lindex [strips $last all] end] $y2
-}
-
-# Metal1 from the chosen strips down to a tie or rail at height y
-proc drop {name which y} {
-    lassign $::shape($name) x0 y0 nf w l
-    foreach x [strips $name $which] {
-        rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y0 - $w / 2.0 + 0.2}]
-    }
-}
-
-# Gate joined to the outer strip on one side, as for a dummy or a diode
-proc tie_gate {name side} {
-    lassign $::shape($name) x y nf w l
-    lassign [bar $name] y1 y2
-    set outer [edge $name $side]
-    if {$side eq "left"} {
-        rect metal1 [expr {$outer - 0.4}] $y [expr {$outer + 0.3}] $y2
-    } else {
-        rect metal1 [expr {$outer - 0.3}] $y [expr {$outer + 0.4}] $y2
-    }
-}
-
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
