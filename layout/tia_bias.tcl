@@ -44,12 +44,16 @@ set res_right [expr {$res_x + $pad_x}]
 # ----------------------------------------------------------------------------
 # No-fill shapes
 # ----------------------------------------------------------------------------
-# Painted first, because a tie or wire painted later replaces them on its own
-# plane and a later obs shape would replace the tie.
+# The kit locks these types, and Magic then drops their paint without a
+# word, so they are unlocked here. They are painted first, because a tie or
+# wire painted later replaces them on its own plane, while an obs shape
+# painted later would replace the tie.
 
+set no_fill {obsactive obspoly obsm1 obsm2 obsm3 obsm4 obsm5}
+foreach layer $no_fill { tech unlock $layer }
 set row_x1 [expr {$column_x - 9.0}]
 set row_x2 [expr {$column_x + 5 * $pitch + 9.0}]
-foreach layer {obsactive obspoly obsm1 obsm2 obsm3 obsm4 obsm5} {
+foreach layer $no_fill {
     rect $layer [expr {$row_x1 - 3.0}] 0.6 $row_x2 [expr {[lindex $tie_y 2] - 0.2}]
     rect $layer [expr {$res_left - 1.0}] [expr {[lindex $tie_y 2] + 0.8}] \
         [expr {$res_right + 1.0}] [expr {[lindex $tie_y 3] - 0.2}]
@@ -256,6 +260,25 @@ tie 0 0 0.6 [expr {[lindex $tie_y 1] + 0.6}]
 tie $ring_left [lindex $tie_y 2] [expr {$ring_left + 0.6}] [expr {[lindex $tie_y 3] + 0.6}]
 tie [expr {$right - 0.6}] 0 $right [expr {[lindex $tie_y 3] + 0.6}]
 rect metal1 0 -1.4 $right 0.6
+
+# ----------------------------------------------------------------------------
+# No-fill holes over the devices
+# ----------------------------------------------------------------------------
+# Extraction flattens the cell, and an obsactive or obspoly shape over a
+# device's own diffusion or poly then replaces it. Both are cleared over
+# every matched device and resistor, where no fill could go in any case.
+# Every generator call locks the no-fill types again.
+
+foreach layer {obsactive obspoly} { tech unlock $layer }
+foreach name [concat $bottom_row $cascode_row $units] {
+    select cell $name
+    set area [box values]
+    foreach layer {obsactive obspoly} {
+        box values {*}$area
+        erase $layer
+    }
+}
+select clear
 
 # ----------------------------------------------------------------------------
 # Ports
