@@ -28,14 +28,16 @@ C {lab_pin.sym} 220 -330 0 1 {name=l3 lab=b}
 C {lab_pin.sym} 180 -300 0 0 {name=l4 lab=IBIAS}
 C {lab_pin.sym} 220 -270 0 1 {name=l5 lab=s0}
 C {lab_pin.sym} 220 -300 0 1 {name=l6 lab=VSS}
-T {cascode, W/L = 10 in weak inversion, long for a low DIBL} 260 -340 0 0 0.2 0.2 {}
+T {cascode, W/L = 10 in weak inversion, long for a low DIBL.
+M1 runs linear at ff_hot (VDS near 35 mV), because VGS2 there
+cannot hold both devices saturated. The sinks stay within 0.5 %.} 260 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -160 0 0 {name=M2 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -190 0 1 {name=l7 lab=s0}
 C {lab_pin.sym} 180 -160 0 0 {name=l8 lab=b}
 C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 220 -160 0 1 {name=l10 lab=VSS}
-T {W/L = 1/8 in strong inversion, so VGS2 stays near 0.37 V at ff_hot
-and the bottom VDS clears VDSAT by 70 mV at every corner; 32 um2} 260 -120 0 0 0.2 0.2 {}
+T {W/L = 1/8 in strong inversion keeps VGS2 near 0.37 V at ff_hot,
+so every bottom VDS clears VDSAT by 70 mV or more (32 um2)} 260 -120 0 0 0.2 0.2 {}
 
 T {sinks, one cascoded copy each} 600 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M3 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
