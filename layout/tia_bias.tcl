@@ -19,7 +19,6 @@ set column_x  32.0
 set bottom_y  2.4
 set cascode_y 12.0
 set drain_y   15.0
-set gate_y    17.55
 set tie_y     {0.0 5.2 19.0 34.5}
 set unit_y    21.5
 set unit_step 2.2
@@ -37,8 +36,8 @@ set cascode_row {DC0 M1 M3 M5 M7 DC1}
 set inner       {s0 st so sa}
 set sinks       {M3 IT M5 IO M7 IA}
 
-set pad_x    [expr {$unit_l / 2 + 0.28}]
-set res_x    [expr {$res_left + $pad_x}]
+set pad_x     [expr {$unit_l / 2 + 0.28}]
+set res_x     [expr {$res_left + $pad_x}]
 set res_right [expr {$res_x + $pad_x}]
 
 # ----------------------------------------------------------------------------
@@ -51,6 +50,7 @@ set res_right [expr {$res_x + $pad_x}]
 
 set no_fill {obsactive obspoly obsm1 obsm2 obsm3 obsm4 obsm5}
 foreach layer $no_fill { tech unlock $layer }
+
 set row_x1 [expr {$column_x - 9.0}]
 set row_x2 [expr {$column_x + 5 * $pitch + 9.0}]
 foreach layer $no_fill {
@@ -113,7 +113,7 @@ for {set i 1} {$i <= 4} {incr i} {
 
 # IBIAS on the joined gate bar, over to the IBIAS column
 gates M1 M7
-gate_via M1 $drain(1) 3
+set gate_y [gate_via M1 $drain(1) 3]
 wire metal3 0.5 $ibias_x $gate_y $drain(1) $gate_y
 
 # b from the reference cascode's drains to the b column
