@@ -130,6 +130,19 @@ proc vias {a b x y} {
     stack $a $b $x $y 0.3
 }
 
+# Via array from metal a to metal b centred at (x, y), with a pad on every
+# metal 0.1 um beyond the cuts. A cut area of 0.62 um gives 2 cuts a side.
+proc cuts {a b x y {w 0.62} {h 0.62}} {
+    set hx [expr {$w / 2.0}]
+    set hy [expr {$h / 2.0}]
+    for {set n $a} {$n <= $b} {incr n} {
+        rect metal$n [expr {$x - $hx - 0.1}] [expr {$y - $hy - 0.1}] [expr {$x + $hx + 0.1}] [expr {$y + $hy + 0.1}]
+    }
+    for {set n $a} {$n < $b} {incr n} {
+        rect via$n [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    }
+}
+
 # Metal3 strap at height y, with a via2 on the chosen strips of each device
 proc strap {y devices which {left {}} {right {}} {height 1.0}} {
     set h [expr {$height / 2.0}]

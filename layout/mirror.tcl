@@ -27,6 +27,22 @@ proc mirror {parameters} {
     set height    [expr {$rail_y + 2.0}]
 
     # ------------------------------------------------------------------------
+    # No-fill over the resistor row and the capacitor units
+    # ------------------------------------------------------------------------
+    # Painted before anything else, because a later shape replaces it and it
+    # would erase a via painted before it. Chip-level fill would otherwise
+    # land beside the matched units unseen by extraction.
+
+    set cap_x2 [expr {$cap_x + $cap_pitch}]
+    set cap_y2 [expr {$cap_y + $cap_pitch}]
+    set reach  [expr {$plate + 0.5}]
+    foreach layer {obsactive obspoly obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
+        rect $layer 0 $ring_y1 $ring_x2 [expr {$ring_y2 + 0.6}]
+        rect $layer [expr {$cap_x - $reach}] [expr {$cap_y - $reach}] \
+            [expr {$cap_x2 + $reach}] [expr {$cap_y2 + $reach}]
+    }
+
+    # ------------------------------------------------------------------------
     # R1 and R2, interleaved
     # ------------------------------------------------------------------------
     # RA runs as a serpentine from VDD at its highest unit to X at RA0, every
@@ -52,7 +68,7 @@ proc mirror {parameters} {
     }
 
     foreach i [concat 0 $last [lindex $chain 0] $branches] {
-        rect metal2 [expr {$unit_x($i) - 0.3}] $top_y [expr {$unit_x($i) + 0.3}] [expr {$rail_y + 1.0}]
+        rect metal2 [expr {$unit_x($i) - 0.5}] $top_y [expr {$unit_x($i) + 0.5}] [expr {$rail_y + 1.0}]
     }
 
     # serpentine links in Metal3 over the pads between them
@@ -66,21 +82,25 @@ proc mirror {parameters} {
         }
     }
 
-    # Y bus under the row, up at the Y column or at its nearer end
+    # Y bus under the row, left at the Y column or at its nearer end
+    # The output current leaves through a via array into a wide Metal3 path,
+    # and INM is sensed from the middle of the bus on a wire of its own, so
+    # that no wiring that carries the output current lies inside R2.
     foreach i $branches {
-        rect metal2 [expr {$unit_x($i) - 0.3}] [expr {$y_bus - 0.25}] [expr {$unit_x($i) + 0.3}] $bottom_y
+        rect metal2 [expr {$unit_x($i) - 0.5}] [expr {$y_bus - 0.5}] [expr {$unit_x($i) + 0.5}] $bottom_y
     }
     set bus_x1 $unit_x([lindex $branches 0])
     set bus_x2 $unit_x([lindex $branches end])
     set bus_via [expr {min(max($y_col, $bus_x1), $bus_x2)}]
-    wire metal2 0.5 $bus_x1 $y_bus $bus_x2 $y_bus
-    vias 2 3 $bus_via $y_bus
-    wire metal3 0.5 $bus_via $y_bus $y_col $y_bus
+    set bus_mid [expr {($bus_x1 + $bus_x2) / 2.0}]
+    wire metal2 1.0 $bus_x1 $y_bus $bus_x2 $y_bus
+    cuts 2 3 $bus_via $y_bus
+    wire metal3 1.2 $bus_via $y_bus $y_col $y_bus
 
     # X from RA0 under the Y bus to the X column
     set x_end [lindex $chain end]
-    rect metal2 [expr {$unit_x($x_end) - 0.3}] [expr {$x_low - 0.3}] [expr {$unit_x($x_end) + 0.3}] $bottom_y
-    wire metal2 0.6 $unit_x($x_end) $x_low $x_col $x_low
+    rect metal2 [expr {$unit_x($x_end) - 0.5}] [expr {$x_low - 0.5}] [expr {$unit_x($x_end) + 0.5}] $bottom_y
+    wire metal2 1.0 $unit_x($x_end) $x_low $x_col $x_low
 
     # ------------------------------------------------------------------------
     # Substrate ring and rails
@@ -104,10 +124,36 @@ proc mirror {parameters} {
 
     set inp_y [expr {$amp_y + 18.0}]
     set inm_y [expr {$amp_y + 17.15}]
-    set x_top [expr {max($inp_y, $x_low) + 0.3}]
-    rect metal2 [expr {$x_col - 0.3}] 0 [expr {$x_col + 0.3}] $x_top
-    rect metal2 $x_col [expr {$inp_y - 0.3}] [expr {$amp_x + 0.6}] [expr {$inp_y + 0.3}]
-    rect metal3 $y_col [expr {$inm_y - 0.25}] [expr {$amp_x + 0.6}] [expr {$inm_y + 0.25}]
+    set inp_x [expr {$amp_x - 1.35}]
+    set inm_x [expr {$amp_x - 0.55}]
+
+    # X column, 1 um wide above the pin
+    rect metal2 [expr {$x_col - 0.3}] 0 [expr {$x_col + 0.3}] 1.0
+    if {$x_low > $inp_y} {
+
+        # The X current passes INP's height, so INP is sensed at RA0 on
+        # Metal4 instead of on the column.
+        rect metal2 [expr {$x_col - 0.5}] 1.0 [expr {$x_col + 0.5}] [expr {$x_low + 0.5}]
+        cuts 2 4 $unit_x($x_end) $bottom_y 0.3 0.62
+        wire metal4 0.5 $unit_x($x_end) $bottom_y $unit_x($x_end) $x_low
+        wire metal4 0.5 $unit_x($x_end) $x_low $inp_x $x_low
+        wire metal4 0.5 $inp_x $x_low $inp_x $inp_y
+        cuts 2 4 $inp_x $inp_y 0.3 0.62
+        rect metal2 $inp_x [expr {$inp_y - 0.3}] [expr {$amp_x + 0.6}] [expr {$inp_y + 0.3}]
+    } else {
+
+        # The column above x_low carries no current and serves as INP's tap
+        rect metal2 [expr {$x_col - 0.5}] 1.0 [expr {$x_col + 0.5}] [expr {$x_low + 0.5}]
+        rect metal2 [expr {$x_col - 0.3}] $x_low [expr {$x_col + 0.3}] [expr {$inp_y + 0.3}]
+        rect metal2 $x_col [expr {$inp_y - 0.3}] [expr {$amp_x + 0.6}] [expr {$inp_y + 0.3}]
+    }
+
+    # INM sensed from the middle of the Y bus
+    cuts 2 4 $bus_mid $y_bus
+    wire metal4 0.5 $bus_mid $y_bus $inm_x $y_bus
+    wire metal4 0.5 $inm_x $y_bus $inm_x $inm_y
+    cuts 3 4 $inm_x $inm_y 0.3 0.62
+    rect metal3 $inm_x [expr {$inm_y - 0.25}] [expr {$amp_x + 0.6}] [expr {$inm_y + 0.25}]
 
     # acm_amp's VDD rail up the right edge to the top rail
     set amp_top [expr {$amp_y + 47.9}]
@@ -132,12 +178,10 @@ proc mirror {parameters} {
     ntie [expr {$well_x2 - 0.6}] $well_y1 $well_x2 $well_y2
 
     # Y to the sources, the well and the Y column
+    # A 2 um strap gives every source strip a column of four Via2 cuts.
     set ys [expr {$pass_y - 2.5}]
-    strap $ys M1 sources [expr {$y_col - 0.25}] [expr {$y_col + 0.25}]
-    set ends [list $y_bus [expr {$inm_y - 0.25}] [expr {$inm_y + 0.25}] \
-        [expr {$ys - 0.5}] [expr {$ys + 0.5}]]
-    rect metal3 [expr {$y_col - 0.25}] [tcl::mathfunc::min {*}$ends] \
-        [expr {$y_col + 0.25}] [tcl::mathfunc::max {*}$ends]
+    strap $ys M1 sources [expr {$y_col - 0.6}] [expr {$y_col + 0.6}] 2.0
+    wire metal3 1.2 $y_col $y_bus $y_col $ys
     set tie_x [expr {$y_col < $pass_x ? $well_x1 + 0.3 : $well_x2 - 0.3}]
     vias 1 3 $tie_x $ys
 
@@ -191,9 +235,6 @@ proc mirror {parameters} {
         set y [expr {$cap_y + $row * $cap_pitch}]
         device C1$column$row cap_cmim $x $y w 22.5 l 22.5
     }
-    set cap_x2 [expr {$cap_x + $cap_pitch}]
-    set cap_y2 [expr {$cap_y + $cap_pitch}]
-
     foreach y [list $cap_y $cap_y2] {
         rect metal5 [expr {$cap_x + $plate}] [expr {$y - 4.0}] [expr {$cap_x2 - $plate}] [expr {$y + 4.0}]
     }
