@@ -62,6 +62,25 @@ proc mirror {parameters} {
     }
     set chain [lmap unit [lsort -integer -decreasing -index 0 $chain] {lindex $unit 1}]
 
+    # Two more rows of Via1 inside every head, clear of the generator's row,
+    # so that each end has 2 x 2 cuts of its own. Every unit gets them to
+    # keep RA and RB alike.
+    set head [expr {$unit_l / 2.0}]
+    for {set i 0} {$i <= $last} {incr i} {
+        foreach side {-1 1} {
+            set inner [expr {$row_y + $side * ($head - 0.89)}]
+            set outer [expr {$row_y + $side * ($head + 0.385)}]
+            set cut1  [expr {$row_y + $side * ($head - 0.79)}]
+            set cut2  [expr {$row_y + $side * ($head - 0.17)}]
+            foreach layer {metal1 metal2} {
+                rect $layer [expr {$unit_x($i) - 0.43}] [expr {min($inner, $outer)}] \
+                    [expr {$unit_x($i) + 0.43}] [expr {max($inner, $outer)}]
+            }
+            rect via1 [expr {$unit_x($i) - 0.38}] [expr {min($cut1, $cut2)}] \
+                [expr {$unit_x($i) + 0.38}] [expr {max($cut1, $cut2)}]
+        }
+    }
+
     foreach i [list 0 $last] {
         rect metal2 [expr {$unit_x($i) - 0.43}] [expr {$bottom_y - 0.185}] \
             [expr {$unit_x($i) + 0.43}] [expr {$top_y + 0.185}]
@@ -76,9 +95,9 @@ proc mirror {parameters} {
         set a [lindex $chain [expr {$k - 1}]]
         set b [lindex $chain $k]
         set y [expr {$k % 2 ? $bottom_y : $top_y}]
-        wire metal3 0.5 $unit_x($a) $y $unit_x($b) $y
+        wire metal3 1.0 $unit_x($a) $y $unit_x($b) $y
         foreach i [list $a $b] {
-            rect via2 [expr {$unit_x($i) - 0.1}] [expr {$y - 0.1}] [expr {$unit_x($i) + 0.1}] [expr {$y + 0.1}]
+            cuts 2 3 $unit_x($i) $y
         }
     }
 
