@@ -31,15 +31,31 @@ proc mirror {parameters} {
     # ------------------------------------------------------------------------
     # Painted before anything else, because a later shape replaces it and it
     # would erase a via painted before it. Chip-level fill would otherwise
-    # land beside the matched units unseen by extraction.
+    # land beside the matched units unseen by extraction. The kit locks these
+    # types, so they are unlocked first. Over the row, obsactive and obspoly
+    # stay in the gaps between the units and inside the ring, because the
+    # extraction reads the flattened GDS and they would replace the rppd
+    # bodies and the ring's diffusion there.
 
     set cap_x2 [expr {$cap_x + $cap_pitch}]
     set cap_y2 [expr {$cap_y + $cap_pitch}]
     set reach  [expr {$plate + 0.5}]
     foreach layer {obsactive obspoly obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
-        rect $layer 0 $ring_y1 $ring_x2 [expr {$ring_y2 + 0.6}]
+        tech unlock $layer
         rect $layer [expr {$cap_x - $reach}] [expr {$cap_y - $reach}] \
             [expr {$cap_x2 + $reach}] [expr {$cap_y2 + $reach}]
+    }
+    foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
+        rect $layer 0 $ring_y1 $ring_x2 [expr {$ring_y2 + 0.6}]
+    }
+    set gap_y1 [expr {$ring_y1 + 0.9}]
+    set gap_y2 [expr {$ring_y2 - 0.3}]
+    for {set i -1} {$i <= $last} {incr i} {
+        set gap_x1 [expr {$i < 0 ? 0.9 : $row_x + $i * $pitch + 0.8}]
+        set gap_x2 [expr {$i == $last ? $ring_x2 - 0.9 : $row_x + ($i + 1) * $pitch - 0.8}]
+        foreach layer {obsactive obspoly} {
+            rect $layer $gap_x1 $gap_y1 $gap_x2 $gap_y2
+        }
     }
 
     # ------------------------------------------------------------------------
