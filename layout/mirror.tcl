@@ -27,6 +27,38 @@ proc mirror {parameters} {
     set height    [expr {$rail_y + 2.0}]
 
     # ------------------------------------------------------------------------
+    # No-fill over the resistor row and the capacitor units
+    # ------------------------------------------------------------------------
+    # Painted before anything else, because a later shape replaces it and it
+    # would erase a via painted before it. Chip-level fill would otherwise
+    # land beside the matched units unseen by extraction. The kit locks these
+    # types, so they are unlocked first. Over the row, obsactive and obspoly
+    # stay in the gaps between the units and inside the ring, because the
+    # extraction reads the flattened GDS and they would replace the rppd
+    # bodies and the ring's diffusion there.
+
+    set cap_x2 [expr {$cap_x + $cap_pitch}]
+    set cap_y2 [expr {$cap_y + $cap_pitch}]
+    set reach  [expr {$plate + 0.5}]
+    foreach layer {obsactive obspoly obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
+        tech unlock $layer
+        rect $layer [expr {$cap_x - $reach}] [expr {$cap_y - $reach}] \
+            [expr {$cap_x2 + $reach}] [expr {$cap_y2 + $reach}]
+    }
+    foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
+        rect $layer 0 $ring_y1 $ring_x2 [expr {$ring_y2 + 0.6}]
+    }
+    set gap_y1 [expr {$ring_y1 + 0.9}]
+    set gap_y2 [expr {$ring_y2 - 0.3}]
+    for {set i -1} {$i <= $last} {incr i} {
+        set gap_x1 [expr {$i < 0 ? 0.9 : $row_x + $i * $pitch + 0.8}]
+        set gap_x2 [expr {$i == $last ? $ring_x2 - 0.9 : $row_x + ($i + 1) * $pitch - 0.8}]
+        foreach layer {obsactive obspoly} {
+            rect $layer $gap_x1 $gap_y1 $gap_x2 $gap_y2
+        }
+    }
+
+    # ------------------------------------------------------------------------
     # R1 and R2, interleaved
     # ------------------------------------------------------------------------
     # RA runs as a serpentine from VDD at its highest unit to X at RA0, every
@@ -46,13 +78,32 @@ proc mirror {parameters} {
     }
     set chain [lmap unit [lsort -integer -decreasing -index 0 $chain] {lindex $unit 1}]
 
+    # Two more rows of Via1 inside every head, clear of the generator's row,
+    # so that each end has 2 x 2 cuts of its own. Every unit gets them to
+    # keep RA and RB alike.
+    set head [expr {$unit_l / 2.0}]
+    for {set i 0} {$i <= $last} {incr i} {
+        foreach side {-1 1} {
+            set inner [expr {$row_y + $side * ($head - 0.89)}]
+            set outer [expr {$row_y + $side * ($head + 0.385)}]
+            set cut1  [expr {$row_y + $side * ($head - 0.79)}]
+            set cut2  [expr {$row_y + $side * ($head - 0.17)}]
+            foreach layer {metal1 metal2} {
+                rect $layer [expr {$unit_x($i) - 0.43}] [expr {min($inner, $outer)}] \
+                    [expr {$unit_x($i) + 0.43}] [expr {max($inner, $outer)}]
+            }
+            rect via1 [expr {$unit_x($i) - 0.38}] [expr {min($cut1, $cut2)}] \
+                [expr {$unit_x($i) + 0.38}] [expr {max($cut1, $cut2)}]
+        }
+    }
+
     foreach i [list 0 $last] {
         rect metal2 [expr {$unit_x($i) - 0.43}] [expr {$bottom_y - 0.185}] \
             [expr {$unit_x($i) + 0.43}] [expr {$top_y + 0.185}]
     }
 
     foreach i [concat 0 $last [lindex $chain 0] $branches] {
-        rect metal2 [expr {$unit_x($i) - 0.3}] $top_y [expr {$unit_x($i) + 0.3}] [expr {$rail_y + 1.0}]
+        rect metal2 [expr {$unit_x($i) - 0.5}] $top_y [expr {$unit_x($i) + 0.5}] [expr {$rail_y + 1.0}]
     }
 
     # serpentine links in Metal3 over the pads between them
@@ -60,27 +111,31 @@ proc mirror {parameters} {
         set a [lindex $chain [expr {$k - 1}]]
         set b [lindex $chain $k]
         set y [expr {$k % 2 ? $bottom_y : $top_y}]
-        wire metal3 0.5 $unit_x($a) $y $unit_x($b) $y
+        wire metal3 1.0 $unit_x($a) $y $unit_x($b) $y
         foreach i [list $a $b] {
-            rect via2 [expr {$unit_x($i) - 0.1}] [expr {$y - 0.1}] [expr {$unit_x($i) + 0.1}] [expr {$y + 0.1}]
+            cuts 2 3 $unit_x($i) $y
         }
     }
 
-    # Y bus under the row, up at the Y column or at its nearer end
+    # Y bus under the row, left at the Y column or at its nearer end
+    # The output current leaves through a via array into a wide Metal3 path,
+    # and INM is sensed from the middle of the bus on a wire of its own, so
+    # that no wiring that carries the output current lies inside R2.
     foreach i $branches {
-        rect metal2 [expr {$unit_x($i) - 0.3}] [expr {$y_bus - 0.25}] [expr {$unit_x($i) + 0.3}] $bottom_y
+        rect metal2 [expr {$unit_x($i) - 0.5}] [expr {$y_bus - 0.5}] [expr {$unit_x($i) + 0.5}] $bottom_y
     }
     set bus_x1 $unit_x([lindex $branches 0])
     set bus_x2 $unit_x([lindex $branches end])
     set bus_via [expr {min(max($y_col, $bus_x1), $bus_x2)}]
-    wire metal2 0.5 $bus_x1 $y_bus $bus_x2 $y_bus
-    vias 2 3 $bus_via $y_bus
-    wire metal3 0.5 $bus_via $y_bus $y_col $y_bus
+    set bus_mid [expr {($bus_x1 + $bus_x2) / 2.0}]
+    wire metal2 1.0 $bus_x1 $y_bus $bus_x2 $y_bus
+    cuts 2 3 $bus_via $y_bus
+    wire metal3 1.2 $bus_via $y_bus $y_col $y_bus
 
     # X from RA0 under the Y bus to the X column
     set x_end [lindex $chain end]
-    rect metal2 [expr {$unit_x($x_end) - 0.3}] [expr {$x_low - 0.3}] [expr {$unit_x($x_end) + 0.3}] $bottom_y
-    wire metal2 0.6 $unit_x($x_end) $x_low $x_col $x_low
+    rect metal2 [expr {$unit_x($x_end) - 0.5}] [expr {$x_low - 0.5}] [expr {$unit_x($x_end) + 0.5}] $bottom_y
+    wire metal2 1.0 $unit_x($x_end) $x_low $x_col $x_low
 
     # ------------------------------------------------------------------------
     # Substrate ring and rails
@@ -104,10 +159,36 @@ proc mirror {parameters} {
 
     set inp_y [expr {$amp_y + 18.0}]
     set inm_y [expr {$amp_y + 17.15}]
-    set x_top [expr {max($inp_y, $x_low) + 0.3}]
-    rect metal2 [expr {$x_col - 0.3}] 0 [expr {$x_col + 0.3}] $x_top
-    rect metal2 $x_col [expr {$inp_y - 0.3}] [expr {$amp_x + 0.6}] [expr {$inp_y + 0.3}]
-    rect metal3 $y_col [expr {$inm_y - 0.25}] [expr {$amp_x + 0.6}] [expr {$inm_y + 0.25}]
+    set inp_x [expr {$amp_x - 1.35}]
+    set inm_x [expr {$amp_x - 0.55}]
+
+    # X column, 1 um wide above the pin
+    rect metal2 [expr {$x_col - 0.3}] 0 [expr {$x_col + 0.3}] 1.0
+    if {$x_low > $inp_y} {
+
+        # The X current passes INP's height, so INP is sensed at RA0 on
+        # Metal4 instead of on the column.
+        rect metal2 [expr {$x_col - 0.5}] 1.0 [expr {$x_col + 0.5}] [expr {$x_low + 0.5}]
+        cuts 2 4 $unit_x($x_end) $bottom_y 0.3 0.62
+        wire metal4 0.5 $unit_x($x_end) $bottom_y $unit_x($x_end) $x_low
+        wire metal4 0.5 $unit_x($x_end) $x_low $inp_x $x_low
+        wire metal4 0.5 $inp_x $x_low $inp_x $inp_y
+        cuts 2 4 $inp_x $inp_y 0.3 0.62
+        rect metal2 $inp_x [expr {$inp_y - 0.3}] [expr {$amp_x + 0.6}] [expr {$inp_y + 0.3}]
+    } else {
+
+        # The column above x_low carries no current and serves as INP's tap
+        rect metal2 [expr {$x_col - 0.5}] 1.0 [expr {$x_col + 0.5}] [expr {$x_low + 0.5}]
+        rect metal2 [expr {$x_col - 0.3}] $x_low [expr {$x_col + 0.3}] [expr {$inp_y + 0.3}]
+        rect metal2 $x_col [expr {$inp_y - 0.3}] [expr {$amp_x + 0.6}] [expr {$inp_y + 0.3}]
+    }
+
+    # INM sensed from the middle of the Y bus
+    cuts 2 4 $bus_mid $y_bus
+    wire metal4 0.5 $bus_mid $y_bus $inm_x $y_bus
+    wire metal4 0.5 $inm_x $y_bus $inm_x $inm_y
+    cuts 3 4 $inm_x $inm_y 0.3 0.62
+    rect metal3 $inm_x [expr {$inm_y - 0.25}] [expr {$amp_x + 0.6}] [expr {$inm_y + 0.25}]
 
     # acm_amp's VDD rail up the right edge to the top rail
     set amp_top [expr {$amp_y + 47.9}]
@@ -132,12 +213,10 @@ proc mirror {parameters} {
     ntie [expr {$well_x2 - 0.6}] $well_y1 $well_x2 $well_y2
 
     # Y to the sources, the well and the Y column
+    # A 2 um strap gives every source strip a column of four Via2 cuts.
     set ys [expr {$pass_y - 2.5}]
-    strap $ys M1 sources [expr {$y_col - 0.25}] [expr {$y_col + 0.25}]
-    set ends [list $y_bus [expr {$inm_y - 0.25}] [expr {$inm_y + 0.25}] \
-        [expr {$ys - 0.5}] [expr {$ys + 0.5}]]
-    rect metal3 [expr {$y_col - 0.25}] [tcl::mathfunc::min {*}$ends] \
-        [expr {$y_col + 0.25}] [tcl::mathfunc::max {*}$ends]
+    strap $ys M1 sources [expr {$y_col - 0.6}] [expr {$y_col + 0.6}] 2.0
+    wire metal3 1.2 $y_col $y_bus $y_col $ys
     set tie_x [expr {$y_col < $pass_x ? $well_x1 + 0.3 : $well_x2 - 0.3}]
     vias 1 3 $tie_x $ys
 
@@ -191,9 +270,6 @@ proc mirror {parameters} {
         set y [expr {$cap_y + $row * $cap_pitch}]
         device C1$column$row cap_cmim $x $y w 22.5 l 22.5
     }
-    set cap_x2 [expr {$cap_x + $cap_pitch}]
-    set cap_y2 [expr {$cap_y + $cap_pitch}]
-
     foreach y [list $cap_y $cap_y2] {
         rect metal5 [expr {$cap_x + $plate}] [expr {$y - 4.0}] [expr {$cap_x2 - $plate}] [expr {$y + 4.0}]
     }
