@@ -30,8 +30,8 @@ proc status {row state} {
 
 set cases [list \
     known_answer {} {
-        {a_cold 0.400 2.75 55.0 1.200 62.0 66.0 1.50}
-        {b_hot 0.300 2.25 54.0 1.100 64.0 63.0 1.25}
+        {a_cold 0.400 2.75 55.0 1.200 62.0 66.0 1.50 0.75}
+        {b_hot 0.300 2.25 54.0 1.100 64.0 63.0 1.25 0.50}
         {a_cold 120 100 20 90 100 -10 200 130 0.25 0.50}
         {b_hot 80 100 -20 100 90 10 700 430 0.00 -0.75}
         {copy_tail b_hot 2.50 {at most 3.0} met}
@@ -41,14 +41,14 @@ set cases [list \
         {values.csv phase_margin,b_hot,54.0 phase_margin,b_hot,48.0} \
         [status phase_margin fail] \
     ] {
-        {b_hot 0.300 2.25 48.0 1.100 64.0 63.0 1.25}
+        {b_hot 0.300 2.25 48.0 1.100 64.0 63.0 1.25 0.50}
         {phase_margin b_hot 48.0 {at least 50}}
     } \
     no_figure [list \
         {values.csv "startup,b_hot,1.25,us,schematic\n" ""} \
         [status startup fail] \
     ] {
-        {b_hot 0.300 2.25 54.0 1.100 64.0 63.0 none}
+        {b_hot 0.300 2.25 54.0 1.100 64.0 63.0 none 0.50}
         {startup b_hot {no figure} {at most 20}}
     } \
     sigma_miss [list \

@@ -56,6 +56,11 @@ figure = "startup.settle_us"
 max    = 20
 
 [[spec]]
+name   = "bias_sinks"
+figure = "bias.sink_error_pct"
+max    = 3.0
+
+[[spec]]
 name      = "copy_tail"
 figure    = "copy.tail_error_pct"
 max       = 3.0
