@@ -168,6 +168,13 @@ proc pin {name layer index x1 y1 x2 y2} {
     port $name index $index
 }
 
+# No-fill over an area, on every layer that chip fill would add
+proc nofill {x1 y1 x2 y2} {
+    foreach layer {obsactive obspoly obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Cell start and finish
 # ----------------------------------------------------------------------------

@@ -9,6 +9,7 @@ start tia_fb
 # Rf row
 # ----------------------------------------------------------------------------
 # Sixteen units in series as a serpentine, one dummy at each end of the row.
+# FB is the free end of the leftmost unit and OUT that of the rightmost.
 
 set pitch 3.2
 set half  [expr {47.95 / 2 + 0.28}]
@@ -47,33 +48,47 @@ foreach i {0 17} {
 }
 
 # ----------------------------------------------------------------------------
-# Cf, bottom plate on OUT
+# Cf beside the row, bottom plate on OUT
 # ----------------------------------------------------------------------------
+# The row's end links run 1.35 um above the end pads, clear of the dummies'
+# pads, which they cross in Metal2.
 
-set cap_x [expr {8.5 * $pitch}]
-set cap_y [expr {$ring_y + 2.5 + 11.35}]
+set cap_x  71.0
+set cap_y  14.0
+set link_y [expr {$half + 1.35}]
+set fb_x   $pitch
+set out_x  [expr {16 * $pitch}]
 device C1 cap_cmim $cap_x $cap_y w 21.5 l 21.5
 
-set out_x $pitch
-set fb_x  [expr {16 * $pitch}]
-set via_y [expr {$ring_y + 2.0}]
+# FB, out at the left edge and over the row to the top plate
+wire metal2 0.6 $fb_x $half $fb_x $link_y
+wire metal2 0.6 [expr {$ring_x1 + 0.3}] $link_y $fb_x $link_y
+wire metal2 0.6 $fb_x $half $fb_x 20.5
+stack 2 6 $fb_x 20.5 0.6
+wire metal6 2.0 $fb_x 20.5 $cap_x 20.5
 
-wire metal2 0.6 $out_x $half $out_x $via_y
-stack 2 5 $out_x $via_y 0.6
-wire metal5 1.0 $out_x $via_y [expr {$cap_x - 10}] $via_y
-wire metal5 1.0 [expr {$cap_x - 10}] $via_y [expr {$cap_x - 10}] [expr {$cap_y - 5}]
+# OUT, out to the right onto the bottom plate
+set stack_x [expr {$ring_x2 + 0.9}]
+wire metal2 0.6 $out_x $half $out_x $link_y
+wire metal2 0.6 $out_x $link_y $stack_x $link_y
+stack 2 5 $stack_x $link_y 0.6
+wire metal5 1.0 $stack_x $link_y [expr {$cap_x - 10.0}] $link_y
 
-wire metal2 0.6 $fb_x $half $fb_x $via_y
-stack 2 6 $fb_x $via_y 0.6
-wire metal6 2.0 $fb_x $via_y $fb_x $cap_y
-wire metal6 2.0 $fb_x $cap_y $cap_x $cap_y
+# ----------------------------------------------------------------------------
+# No-fill
+# ----------------------------------------------------------------------------
+# Chip fill is kept off the row, Cf and the FB wiring, which extraction
+# never sees with fill beside them.
+
+nofill $ring_x1 [expr {-$ring_y - 0.6}] $ring_x2 [expr {$ring_y + 0.6}]
+nofill $ring_x2 [expr {$cap_y - 11.35}] [expr {$cap_x + 11.35}] [expr {$ring_y + 0.6}]
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
-pin FB  metal2 1 [expr {$fb_x - 0.3}] [expr {$via_y - 1.2}] [expr {$fb_x + 0.3}] [expr {$via_y - 0.6}]
-pin OUT metal2 2 [expr {$out_x - 0.3}] [expr {$via_y - 1.2}] [expr {$out_x + 0.3}] [expr {$via_y - 0.6}]
+pin FB  metal2 1 $ring_x1 [expr {$link_y - 0.3}] [expr {$ring_x1 + 0.6}] [expr {$link_y + 0.3}]
+pin OUT metal5 2 [expr {$cap_x + 10.35}] [expr {$cap_y - 1.0}] [expr {$cap_x + 11.35}] [expr {$cap_y + 1.0}]
 pin VSS metal1 3 $ring_x1 [expr {-$ring_y - 0.6}] [expr {$ring_x1 + 0.6}] [expr {-$ring_y}]
 
 finish tia_fb
