@@ -20,8 +20,11 @@ xcore VDD VSS VREF INN FB OUT it io ia PD pdb tia_core
 * ----------------------------------------------------------------------------
 * Wire loads between blocks
 * ----------------------------------------------------------------------------
+* INN and FB leave the core 2.8 um apart on its left edge, so IN is a Metal3
+* jumper about 3.2 um by 0.4 um (0.25 fF by the kit's area and fringe
+* values), taken as 1 fF with its via stack.
 
-xcw_in   INN  VSS cparasitic C=25f
+xcw_in   INN  VSS cparasitic C=1f
 xcw_out  OUT  VSS cparasitic C=20f
 xcw_vref VREF VSS cparasitic C=10f
 xcw_it   it   VSS cparasitic C=15f
