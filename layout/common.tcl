@@ -168,11 +168,26 @@ proc pin {name layer index x1 y1 x2 y2} {
     port $name index $index
 }
 
-# No-fill over an area, on every layer that chip fill would add
-proc nofill {x1 y1 x2 y2} {
-    foreach layer {obsactive obspoly obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
-        rect $layer $x1 $y1 $x2 $y2
+# No-fill areas of a cell on every metal, drawn in a child cell of their own
+# The kit's start-up locks these types, and a locked type is not painted and
+# gives no message, so each is unlocked first. Its obsactive and obspoly are
+# left out because, read back from the GDS, they split the devices under
+# them in the extraction that LVS uses.
+proc nofill {cell areas} {
+    set child ${cell}_nofill
+    file delete -force $child.mag
+    cellname create $child
+    load $child
+    foreach area $areas {
+        foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
+            tech unlock $layer
+            rect $layer {*}$area
+        }
     }
+    load $cell
+    box values 0 0 0 0
+    getcell $child child 0 0 parent 0um 0um
+    identify nofill
 }
 
 # ----------------------------------------------------------------------------

@@ -185,9 +185,10 @@ tie 7.1 [expr {$r1_y - 4.5}] 22.0 [expr {$r1_y - 3.9}]
 # ----------------------------------------------------------------------------
 # Second stage
 # ----------------------------------------------------------------------------
-# M6 is 35 um from the pair, behind the guard ring. Its drains meet on a
-# 1.2 um Metal2 bus that drops to OUT through 2 x 2 cuts or more, and its
-# sources return on a 5 um Metal2 strap straight to the VSS pin.
+# M6 stands 36 um right of the pair's n-well, behind the guard ring. Its
+# drains meet on a 1.2 um Metal2 bus that drops to OUT through 3 x 3 cuts on
+# every via layer, and its sources return on a 5 um Metal2 strap straight to
+# the VSS pin.
 
 set m6_x  47.0
 set r2_y -30.0
@@ -457,10 +458,11 @@ wire metal1 1.0 64.0 [expr {$top_y + 1.0}] 64.0 $vss_y
 # ----------------------------------------------------------------------------
 # Over the pair with INN, Cc and R1, and the resistor rows of both mirrors
 
-nofill $edge_left -11.5 [expr {$pair_dx + 49.2}] 12.2
-nofill 58.5 -29.85 108.85 13.35
-nofill $tail_x [expr {$top_y + 2.0}] [expr {$tail_x + 28.6}] [expr {$top_y + 100.76}]
-nofill $out_x [expr {$top_y + 50.3}] [expr {$out_x + 63.8}] [expr {$top_y + 87.14}]
+nofill tia_core [list \
+    [list $edge_left -11.5 [expr {$pair_dx + 49.2}] 12.2] \
+    [list 58.5 -29.85 108.85 13.35] \
+    [list $tail_x [expr {$top_y + 2.0}] [expr {$tail_x + 28.6}] [expr {$top_y + 100.76}]] \
+    [list $out_x [expr {$top_y + 50.3}] [expr {$out_x + 63.8}] [expr {$top_y + 87.14}]]]
 
 # ----------------------------------------------------------------------------
 # Ports

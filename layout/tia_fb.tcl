@@ -80,8 +80,9 @@ wire metal5 1.0 $stack_x $link_y [expr {$cap_x - 10.0}] $link_y
 # Chip fill is kept off the row, Cf and the FB wiring, which extraction
 # never sees with fill beside them.
 
-nofill $ring_x1 [expr {-$ring_y - 0.6}] $ring_x2 [expr {$ring_y + 0.6}]
-nofill $ring_x2 [expr {$cap_y - 11.35}] [expr {$cap_x + 11.35}] [expr {$ring_y + 0.6}]
+nofill tia_fb [list \
+    [list $ring_x1 [expr {-$ring_y - 0.6}] $ring_x2 [expr {$ring_y + 0.6}]] \
+    [list $ring_x2 [expr {$cap_y - 11.35}] [expr {$cap_x + 11.35}] [expr {$ring_y + 0.6}]]]
 
 # ----------------------------------------------------------------------------
 # Ports
