@@ -168,21 +168,20 @@ proc pin {name layer index x1 y1 x2 y2} {
     port $name index $index
 }
 
-# No-fill areas of a cell on every metal, drawn in a child cell of their own
-# The kit's start-up locks these types, and a locked type is not painted and
-# gives no message, so each is unlocked first. Its obsactive and obspoly are
-# left out because, read back from the GDS, they split the devices under
-# them in the extraction that LVS uses.
+# No-fill areas of a cell, drawn in a child cell of their own
+# Only TopMetal2's blockage (obsm7) is drawn. Magic's extraction takes the
+# blockage types of the layers below as shields, which hid 21 fF of INN's
+# 32 fF and 11 fF of FB's 12 fF, so the judged netlist would be optimistic.
+# The kit's start-up locks the type, and a locked type is not painted and
+# gives no message, so it is unlocked first.
 proc nofill {cell areas} {
     set child ${cell}_nofill
     file delete -force $child.mag
     cellname create $child
     load $child
+    tech unlock obsm7
     foreach area $areas {
-        foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
-            tech unlock $layer
-            rect $layer {*}$area
-        }
+        rect obsm7 {*}$area
     }
     load $cell
     box values 0 0 0 0

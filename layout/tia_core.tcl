@@ -456,7 +456,8 @@ wire metal1 1.0 64.0 [expr {$top_y + 1.0}] 64.0 $vss_y
 # ----------------------------------------------------------------------------
 # No-fill
 # ----------------------------------------------------------------------------
-# Over the pair with INN, Cc and R1, and the resistor rows of both mirrors
+# TopMetal2 over the pair with INN, Cc and R1, and the resistor rows of
+# both mirrors
 
 nofill tia_core [list \
     [list $edge_left -11.5 [expr {$pair_dx + 49.2}] 12.2] \

@@ -77,7 +77,7 @@ wire metal5 1.0 $stack_x $link_y [expr {$cap_x - 10.0}] $link_y
 # ----------------------------------------------------------------------------
 # No-fill
 # ----------------------------------------------------------------------------
-# Chip fill is kept off the row, Cf and the FB wiring, which extraction
+# TopMetal2 fill is kept off the row, Cf and the FB wiring, which extraction
 # never sees with fill beside them.
 
 nofill tia_fb [list \
