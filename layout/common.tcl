@@ -208,19 +208,19 @@ proc pin {name layer index x1 y1 x2 y2} {
 }
 
 # No-fill areas of a cell, drawn in a child cell of their own
-# Only TopMetal2's blockage (obsm7) is drawn. Magic's extraction takes the
-# blockage types of the layers below as shields, which hid 21 fF of INN's
-# 32 fF and 11 fF of FB's 12 fF, so the judged netlist would be optimistic.
-# The kit's start-up locks the type, and a locked type is not painted and
-# gives no message, so it is unlocked first.
+# Magic's fillblock type is written as 160/0, which the kit's filler keeps
+# every metal fill out of. The per-layer blockage types (x/23) are not used
+# for metal, because Magic's extraction takes them as shields and hid 21 fF
+# of INN's 32 fF. The kit's start-up locks the type, and a locked type is not
+# painted and gives no message, so it is unlocked first.
 proc nofill {cell areas} {
     set child ${cell}_nofill
     file delete -force $child.mag
     cellname create $child
     load $child
-    tech unlock obsm7
+    tech unlock fillblock
     foreach area $areas {
-        rect obsm7 {*}$area
+        rect fillblock {*}$area
     }
     load $cell
     box values 0 0 0 0

@@ -29,24 +29,22 @@ proc mirror {parameters} {
     # ------------------------------------------------------------------------
     # No-fill over the resistor row and the capacitor units
     # ------------------------------------------------------------------------
-    # Painted before anything else, because a later shape replaces it and it
-    # would erase a via painted before it. Chip-level fill would otherwise
-    # land beside the matched units unseen by extraction. The kit locks these
-    # types, so they are unlocked first. Over the row, obsactive and obspoly
-    # stay in the gaps between the units and inside the ring, because the
-    # extraction reads the flattened GDS and they would replace the rppd
-    # bodies and the ring's diffusion there.
+    # Chip-level fill would otherwise land beside the matched units unseen by
+    # extraction. Metal fill is blocked by nofill. Active and poly fill are
+    # blocked by their own types, painted before anything else because a
+    # later shape replaces them, and kept to the gaps between the units inside
+    # the ring, because the extraction reads the flattened GDS and they would
+    # replace the rppd bodies and the ring's diffusion there. The kit locks
+    # these types, so they are unlocked first.
 
     set cap_x2 [expr {$cap_x + $cap_pitch}]
     set cap_y2 [expr {$cap_y + $cap_pitch}]
     set reach  [expr {$plate + 0.5}]
-    foreach layer {obsactive obspoly obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
+    set cap_area [list [expr {$cap_x - $reach}] [expr {$cap_y - $reach}] \
+        [expr {$cap_x2 + $reach}] [expr {$cap_y2 + $reach}]]
+    foreach layer {obsactive obspoly} {
         tech unlock $layer
-        rect $layer [expr {$cap_x - $reach}] [expr {$cap_y - $reach}] \
-            [expr {$cap_x2 + $reach}] [expr {$cap_y2 + $reach}]
-    }
-    foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
-        rect $layer 0 $ring_y1 $ring_x2 [expr {$ring_y2 + 0.6}]
+        rect $layer {*}$cap_area
     }
     set gap_y1 [expr {$ring_y1 + 0.9}]
     set gap_y2 [expr {$ring_y2 - 0.3}]
@@ -57,6 +55,8 @@ proc mirror {parameters} {
             rect $layer $gap_x1 $gap_y1 $gap_x2 $gap_y2
         }
     }
+    nofill [cellname list self] [list $cap_area \
+        [list 0 $ring_y1 $ring_x2 [expr {$ring_y2 + 0.6}]]]
 
     # ------------------------------------------------------------------------
     # R1 and R2, interleaved

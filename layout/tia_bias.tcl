@@ -43,21 +43,23 @@ set res_right [expr {$res_x + $pad_x}]
 # ----------------------------------------------------------------------------
 # No-fill shapes
 # ----------------------------------------------------------------------------
-# The kit locks these types, and Magic then drops their paint without a
-# word, so they are unlocked here. They are painted first, because a tie or
+# Metal fill is blocked by nofill. Active and poly fill are blocked by their
+# own types, which the kit locks, and Magic then drops their paint without
+# a word, so they are unlocked here. They are painted first, because a tie or
 # wire painted later replaces them on its own plane, while an obs shape
 # painted later would replace the tie.
 
-set no_fill {obsactive obspoly obsm1 obsm2 obsm3 obsm4 obsm5}
-foreach layer $no_fill { tech unlock $layer }
-
 set row_x1 [expr {$column_x - 9.0}]
 set row_x2 [expr {$column_x + 5 * $pitch + 9.0}]
-foreach layer $no_fill {
-    rect $layer [expr {$row_x1 - 3.0}] 0.6 $row_x2 [expr {[lindex $tie_y 2] - 0.2}]
-    rect $layer [expr {$res_left - 1.0}] [expr {[lindex $tie_y 2] + 0.8}] \
-        [expr {$res_right + 1.0}] [expr {[lindex $tie_y 3] - 0.2}]
+set no_fill [list \
+    [list [expr {$row_x1 - 3.0}] 0.6 $row_x2 [expr {[lindex $tie_y 2] - 0.2}]] \
+    [list [expr {$res_left - 1.0}] [expr {[lindex $tie_y 2] + 0.8}] \
+        [expr {$res_right + 1.0}] [expr {[lindex $tie_y 3] - 0.2}]]]
+foreach layer {obsactive obspoly} {
+    tech unlock $layer
+    foreach area $no_fill { rect $layer {*}$area }
 }
+nofill tia_bias $no_fill
 
 # ----------------------------------------------------------------------------
 # Bottom devices
