@@ -127,8 +127,8 @@ crossings: netlist layout
 # Datasheet plots
 # ----------------------------------------------------------------------------
 # Outside CI. The plots need matplotlib, which is installed from PyPI into
-# build/venv and never into the system's Python. The layout picture is made
-# from the GDS before EXTBlock, as doc/tia_core.png always was.
+# build/venv and never into the system's Python. The layout pictures are
+# made from the GDS before EXTBlock.
 
 .PHONY: plots
 
@@ -140,7 +140,8 @@ plots: netlist layout
 	  { python3 -m venv $(VENV) && $(VENV)/bin/pip install -q matplotlib; }
 	signoff sim signoff/pelora.toml model --out $(PLOTS_RUN) -j 2
 	$(VENV)/bin/python scripts/datasheet_plots.py $(PLOTS_RUN) doc/plots
-	$(PYTHON) scripts/layout_png.py build/layout/tia_core.gds doc/tia_core.png
+	@for cell in $(TOPS); do \
+	  $(PYTHON) scripts/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Records

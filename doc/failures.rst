@@ -146,3 +146,65 @@ extracted rppd body net, although gmin stepping had converged. The record
 script now fails on error, fatal, aborted and time-step lines, a non-zero
 exit and incomplete data, and says whether a run fell back to a transient
 operating point.
+
+15. Bias reference starved at ff_hot
+------------------------------------
+
+tia_bias alone in bench/bias.sp, with each sink held at its in-circuit
+voltage, gave sinks 7.97 % above the IBIAS current at ff_hot (1.48 % at tt).
+In the self-biased cascode the two reference devices share VGS of the bottom
+device, VDS(M1) + VDS(M2) = VGS(M2). The 8 um / 4 um bottom devices ran in
+weak inversion with VGS(M2) near 0.13 V at ff_hot, so M2 sat at 105 mV and
+lost current against the sinks' bottom devices at 162 mV. The bottom devices
+became 2 um / 16 um in strong inversion, which lifts VGS(M2) to 0.37 V and
+every bottom VDS at least 70 mV above its VDSAT. The worst sink is now
+0.49 % at ff_hot on the extracted block. The reference cascode M1 still runs
+linear at ff_hot, which the sinks do not see.
+
+16. Floating resistor dummies
+-----------------------------
+
+The first drawn tia_bias shorted each dummy rppd over its body with Metal2
+and left it there. Extraction made each dummy a net with no DC path, and the
+bias bench's operating point fell back to a transient one. Each dummy is now
+tied to the substrate ring.
+
+17. Fill blockage dropped without a message
+-------------------------------------------
+
+The first no-fill shapes of tia_bias, acm_out and tia_core never reached the
+GDS. The kit's Magic start-up locks the blockage types, every generator call
+locks them again, and Magic then discards their paint without a word. The
+layout scripts unlock each type just before they paint it, and the GDS is
+checked for the layers.
+
+18. Active and poly blockage over devices
+-----------------------------------------
+
+obsactive and obspoly painted over the resistor rows and the bias devices
+left one rppd of three in acm_out's LVS, split gates in tia_bias, and in
+tia_core removed the guard ring's diffusion (LU.a and Cnt.c) and opened Rf
+(the dc bench read 1e9 kOhm). Extraction reads the flattened GDS, where
+these types replace the devices' own diffusion and poly. They are now drawn
+only in the gaps between the units inside each row's ring, and cleared over
+every device.
+
+19. Metal blockage read as a shield
+-----------------------------------
+
+With the kit's per-layer metal blockage (x/23) drawn over the input pair,
+Rf, Cc and the INN and FB wiring, tia_core still passed DRC and LVS, but its
+extracted INN fell from 31.7 fF to 10.8 fF and FB from 12.3 fF to 1.2 fF,
+and the phase margin read optimistic. Magic's extraction takes these types
+as shields. Metal fill is now blocked by Magic's fillblock type, written as
+160/0, which the kit's metal filler keeps every fill out of and which the
+extraction does not read; the extracted capacitance at INN, FB, OUT and INP
+is the same to 0.01 fF with and without it.
+
+20. Two spacing slips in the redrawn core
+-----------------------------------------
+
+The redrawn tia_core failed the kit's DRC twice: a 0.005 um Metal2 sliver
+where a wire end met M3's gate pad (M2.b), and the nulling resistor's
+TopMetal1 wire 0.7 um from a Cc top plate (TM1.b, 1.64 um). The wire end was
+aligned with the pad, and the TopMetal1 wire lands on C1A's side again.

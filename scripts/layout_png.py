@@ -1,7 +1,7 @@
 # ============================================================================
 # layout_png.py  Writes the PNG picture of a drawn cell
 # ============================================================================
-# Generates doc/tia_core.png from the GDS that `make layout` writes, with the
+# Generates doc/CELL.png from the GDS that `make layout` writes, with the
 # kit's layer colours.
 
 import os
