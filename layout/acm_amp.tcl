@@ -264,10 +264,7 @@ wire metal4 0.6 $x $vdd2_y $x $vdd1_y
 # ----------------------------------------------------------------------------
 
 rect nwell 0.2 [expr {$ring_y1 - 0.4}] $well_x2 [expr {$ring_y2 + 1.0}]
-ntie 0.6 $ring_y1 [expr {$well_x2 - 0.4}] [expr {$ring_y1 + 0.6}]
-ntie 0.6 $ring_y2 [expr {$well_x2 - 0.4}] [expr {$ring_y2 + 0.6}]
-ntie 0.6 $ring_y1 1.2 [expr {$ring_y2 + 0.6}]
-ntie [expr {$well_x2 - 1.0}] $ring_y1 [expr {$well_x2 - 0.4}] [expr {$ring_y2 + 0.6}]
+ring ntie 0.6 $ring_y1 [expr {$well_x2 - 0.4}] [expr {$ring_y2 + 0.6}]
 rect metal1 0.2 $ring_y2 $well_x2 [expr {$ring_y2 + 2.0}]
 vias 1 3 0.9 $vdd1_y
 vias 1 3 [expr {$well_x2 - 0.7}] $vdd1_y

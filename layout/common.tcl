@@ -200,6 +200,20 @@ proc ntie {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# Ring of tie strips (tie or ntie) 0.6 um wide inside the outline
+proc ring {kind x1 y1 x2 y2} {
+    $kind $x1 $y1 $x2 [expr {$y1 + 0.6}]
+    $kind $x1 [expr {$y2 - 0.6}] $x2 $y2
+    $kind $x1 $y1 [expr {$x1 + 0.6}] $y2
+    $kind [expr {$x2 - 0.6}] $y1 $x2 $y2
+}
+
+# N-well reaching 0.4 um past its tie ring
+proc well {x1 y1 x2 y2} {
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    ring ntie $x1 $y1 $x2 $y2
+}
+
 proc pin {name layer index x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer

@@ -143,10 +143,7 @@ proc mirror {parameters} {
     # The ring reaches the bottom rail through a Metal1 strip along the left
     # edge.
 
-    tie 0 $ring_y1 $ring_x2 [expr {$ring_y1 + 0.6}]
-    tie 0 $ring_y2 $ring_x2 [expr {$ring_y2 + 0.6}]
-    tie 0 $ring_y1 0.6 [expr {$ring_y2 + 0.6}]
-    tie [expr {$ring_x2 - 0.6}] $ring_y1 $ring_x2 [expr {$ring_y2 + 0.6}]
+    ring tie 0 $ring_y1 $ring_x2 [expr {$ring_y2 + 0.6}]
     rect metal1 0 0 0.6 $ring_y1
     rect metal1 0 0 $width 2.0
     rect metal2 0 $rail_y $width $height
@@ -206,11 +203,7 @@ proc mirror {parameters} {
     set well_x2 [expr {[edge M1 right] + 0.8 + 0.6}]
     set well_y1 [expr {$pass_y - 5.0 - 0.8 - 0.6}]
     set well_y2 [expr {$pass_y + 6.3 + 0.6}]
-    rect nwell [expr {$well_x1 - 0.4}] [expr {$well_y1 - 0.4}] [expr {$well_x2 + 0.4}] [expr {$well_y2 + 0.4}]
-    ntie $well_x1 $well_y1 $well_x2 [expr {$well_y1 + 0.6}]
-    ntie $well_x1 [expr {$well_y2 - 0.6}] $well_x2 $well_y2
-    ntie $well_x1 $well_y1 [expr {$well_x1 + 0.6}] $well_y2
-    ntie [expr {$well_x2 - 0.6}] $well_y1 $well_x2 $well_y2
+    well $well_x1 $well_y1 $well_x2 $well_y2
 
     # Y to the sources, the well and the Y column
     # A 2 um strap gives every source strip a column of four Via2 cuts.

@@ -221,11 +221,7 @@ set ring_x1 [expr {[edge M9 left] - 1.4}]
 set ring_x2 [expr {[edge M9 right] + 1.4}]
 set ring_y1 [expr {$m9_y - 0.5 - 1.4}]
 set ring_y2 [expr {$m9_y + 0.5 + 1.9}]
-rect nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
-ntie $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 0.6}]
-ntie $ring_x1 [expr {$ring_y2 - 0.6}] $ring_x2 $ring_y2
-ntie $ring_x1 $ring_y1 [expr {$ring_x1 + 0.6}] $ring_y2
-ntie [expr {$ring_x2 - 0.6}] $ring_y1 $ring_x2 $ring_y2
+well $ring_x1 $ring_y1 $ring_x2 $ring_y2
 
 # source to the ring, drain to the PDB column over M10's drain
 set x [lindex [strips M9 sources] 0]

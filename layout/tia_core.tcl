@@ -78,17 +78,11 @@ stack 2 3 44.5 3.0
 stack 2 3 45.5 0.5
 
 rect nwell -10.6 -7.6 47.6 10.6
-ntie -10.0 -7.0 47.0 -6.4
-ntie -10.0 9.4 47.0 10.0
-ntie -10.0 -7.0 -9.4 10.0
-ntie 46.4 -7.0 47.0 10.0
+ring ntie -10.0 -7.0 47.0 10.0
 rect via1 -9.85 [expr {$tail_y - 0.2}] -9.55 [expr {$tail_y + 0.2}]
 
 # p+ guard ring on the quiet VSS, 1.0 um outside the n-well
-tie -12.2 -9.2 49.2 -8.6
-tie -12.2 11.6 49.2 12.2
-tie -12.2 -9.2 -11.6 12.2
-tie 48.6 -9.2 49.2 12.2
+ring tie -12.2 -9.2 49.2 12.2
 
 # INN down the left end to its pin, INP out in Metal4 above it
 set inn_pin_y -11.0

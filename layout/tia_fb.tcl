@@ -36,10 +36,7 @@ for {set i 1} {$i < 16} {incr i} {
 set ring_x1 -3.0
 set ring_x2 [expr {17 * $pitch + 3.0}]
 set ring_y  [expr {$half + 2.5}]
-tie $ring_x1 [expr {-$ring_y - 0.6}] $ring_x2 [expr {-$ring_y}]
-tie $ring_x1 $ring_y $ring_x2 [expr {$ring_y + 0.6}]
-tie $ring_x1 [expr {-$ring_y - 0.6}] [expr {$ring_x1 + 0.6}] [expr {$ring_y + 0.6}]
-tie [expr {$ring_x2 - 0.6}] [expr {-$ring_y - 0.6}] $ring_x2 [expr {$ring_y + 0.6}]
+ring tie $ring_x1 [expr {-$ring_y - 0.6}] $ring_x2 [expr {$ring_y + 0.6}]
 
 foreach i {0 17} {
     set x [expr {$i * $pitch}]
