@@ -8,10 +8,12 @@ design_review.rst  Findings of the plan reviews and their coverage
 The plan was reviewed twice before and during the first design work. The
 table lists each finding with its failing case, its severity, the fix, the
 run that covers it and the figure that run gave. Every figure is from
-`signoff run signoff/pelora.toml` unless another run is named. The rows of
-the transimpedance path (zt_error, bandwidth, phase_margin, noise) are
-taken with the drawn core extracted, the mirror and supply rows on the
-schematic.
+`signoff run signoff/pelora.toml` unless another run is named. Every bench
+of the front end runs with the drawn core and the drawn bias block
+extracted, and the copy and mirror-loop benches run the mirrors alone as
+schematics. The rows B1 and L1 to L6 come from a later review of the drawn
+core and a probe of the bias block, and give the figure before and after
+each repair.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +32,7 @@ schematic.
      - Vdrop = 120 mV, a short-L NMOS pair (VT kept high by the channel
        length and the body effect) against wide PMOS loads in weak
        inversion, 10 uA a side, every matched pair at 16 um2 or more
-     - rows copy_tail and copy_out, sigma 2.07% and 1.97%. The copy bench
+     - rows copy_tail and copy_out, sigma 2.19% and 1.68%. The copy bench
        prints the pair's VDS against the model's VDSAT: 0.125 V against
        0.118 V at tt, 0.132 V against 0.089 V at ss_cold, and 0.124 V
        against 0.147 V at ff_hot, where the pair runs 23 mV into the
@@ -50,21 +52,21 @@ schematic.
      - a cap_cmim from each pass gate to VDD. The 0.3 pF of the plan gave
        31 to 50 degrees, so 3.0 pF is used, for a crossover near 8 MHz
      - rows tail_loop and out_loop, at least 61.0 and 62.9 degrees. Row
-       startup, at most 1.35 us
+       startup, at most 1.75 us
    * - DR4
      - a long-channel input pair puts 2.2 pF at INN and costs the phase
        margin at ff_hot
      - high
      - input pair L = 0.3 um, W/L = 1000 in weak inversion, its gate
        counted in Cin
-     - rows phase_margin (55.3 degrees at ff_hot) and bandwidth (2.52 MHz
+     - rows phase_margin (54.3 degrees at ff_hot) and bandwidth (2.51 MHz
        at ss_hot). The copy bench prints the tail node, 0.70 V at ss_cold
    * - DR5
      - ff_hot is the phase-margin corner, because gm1 falls with
        temperature while Rf and Cf are low
      - medium
      - Cf = 0.70 pF, sized for ff_hot
-     - row phase_margin, lowest at ff_hot (55.3 degrees on the extracted
+     - row phase_margin, lowest at ff_hot (54.3 degrees on the extracted
        core)
    * - DR6
      - negative currents and errors meet a lone maximum by their sign, a
@@ -97,7 +99,7 @@ schematic.
      - medium
      - 100 MOhm and 0.5 pF in the fixture
      - rows supply_current and copy_tail. The supply bench prints the IBIAS
-       current, 1.009 uA at tt
+       current, 1.007 uA at tt
    * - R2.1
      - no row holds the mirrors' accuracy at 1.0 V, and a mirror 40% low
        can pass bandwidth, zt_error and yield
@@ -105,8 +107,8 @@ schematic.
      - own rows on the copy error at ss_cold and ss_hot (sigma) and at every
        corner (mean), with acm_out's drain at both the zero-light and the
        full-scale output
-     - rows copy_*_low_supply, at most 2.08% sigma, and copy_*_mean, at
-       most 0.98% at ff_hot. The planted fault acm_tail_inputs_swapped is
+     - rows copy_*_low_supply, at most 2.18% sigma, and copy_*_mean, at
+       most 0.64% at ff_hot. The planted fault acm_tail_inputs_swapped is
        caught by copy_tail_mean
    * - R2.2
      - a front end that never wakes, or a PD pin that does nothing, passes
@@ -165,9 +167,10 @@ schematic.
        track, and Cc's and Cf's bottom plates hang on OUT
      - `signoff run signoff/tia_core.toml`: core_phase_margin 54.3 deg at
        ff_hot on the extracted core alone (54.8 deg on the schematic).
-       `signoff run signoff/pelora.toml`: phase_margin 55.3 deg at ff_hot
-       with the extracted core. Extracted wiring: 30 fF at INN, 53 fF at
-       the first-stage output and 90 fF at OUT
+       `signoff run signoff/pelora.toml`: phase_margin 54.3 deg at ff_hot
+       with the extracted core and bias block. Extracted wiring of the
+       redrawn core: 32 fF at INN, 58 fF at the first-stage output and
+       103 fF at OUT
    * - LY2
      - an N+ area drawn more than 20 um from a substrate tie (LU.b), or a
        wide line at the narrow spacing, that the kit's deck lets pass
@@ -178,6 +181,101 @@ schematic.
      - `make rules` in `make check`: no violation of LU.b, M1.e to M5.f or
        TM2.bR on tia_core. The planted fault core_rail_without_ties (the
        NMOS row's rail drawn without ties) is caught by it
+
+   * - B1
+     - tia_bias alone at ff_hot, IT and IO held at VDD - 0.12 V and IA at
+       VDD - 0.5 V: the reference's bottom device sits at VDS = 105 mV in
+       weak inversion, against 162 mV in the sinks, and every sink runs
+       high
+     - high
+     - bottom devices 2 um / 16 um in strong inversion (VGS near 0.37 V at
+       ff_hot), every bottom VDS 257 mV or more and at least 70 mV above
+       VDSAT; power-down switches on IBIAS and b 0.3 um wide, which halves
+       their off current at ff_hot (2.35 nA to 1.13 nA)
+     - row bias_sinks of `signoff run signoff/tia_bias.toml`: 0.49 % at
+       ff_hot on the extracted block, against 7.97 % on the old schematic
+       (`signoff sim signoff/tia_bias.toml bias --schematic`). With the
+       accurate sinks the front end's phase margin at ff_hot reads
+       54.3 deg, where the old block's 8 % of extra current gave 55.3 deg
+   * - L1
+     - acm_out drawn: the RB bus, its single Via2 cut and the 25 um Y
+       column sit inside the sensed R2 of 800 Ohm, because acm_amp's INM
+       taps Y below them
+     - high
+     - INM senses the middle of the RB bus on its own Metal4 wire, which
+       carries no current, and the mirrored current leaves the bus through
+       2 x 2 Via2 on a 1.2 um Metal3 path. acm_tail and R1's tap likewise
+     - row copy_out_drawn of `signoff run signoff/acm_out.toml` (wire
+       resistance extracted): +0.23 % at tt and -0.09 % to +0.78 % over
+       the corners, against -1.50 % at tt and -1.67 % at ss_cold on the
+       old layout in the same run. The wiring inside the sensed R2, solved
+       from the extracted netlist, fell from 16.1 Ohm to 0.52 Ohm. signoff
+       extracts at typical resistance only, so the review's -2.64 % at the
+       high extraction corner is not simulated by any run
+   * - L2
+     - one Via2, Via3 and Via4 cut and a 0.3 um wire carry M6's 150 to
+       250 uA to OUT, and one Via2 cut acm_out's Y bus, so one bad cut
+       opens the output
+     - medium
+     - M6's drains reach OUT on a 1.2 um Metal2 bus with 3 x 3 cuts on
+       each of Via2, Via3 and Via4 and 1.5 um Metal5. acm_out's D has 3 x 3
+       cuts and 2 um Metal3, its Y path 2 x 2 Via2 and a 1 x 4 column on
+       each source strip, and acm_tail's D reaches the tail bus (1 um) by
+       2 x 2 Via2 and Via3 on 1 um Metal4
+     - drc and lvs of `signoff run signoff/tia_core.toml`, cut counts read
+       from the GDS. acm_tail's drain strap keeps three cuts on each of its
+       three strips (20 uA)
+   * - L3
+     - the second stage's current returns on the NMOS row's 0.6 um tie
+       strip, about 90 um and 17 to 20 Ohm to the VSS pin, which is also
+       the only substrate contact of the first stage and the nearest to the
+       pair; the pair's n-well has no p+ ring and M6 sits 5.8 um from it
+     - medium
+     - M6 returns on its own 5 um x 29.4 um Metal2 strap to the pin (about
+       0.55 Ohm, under 0.15 mV), the tie strips carry no current, a p+
+       guard ring on a quiet VSS line surrounds the pair's n-well, and M6
+       sits 37 um from the pair
+     - `make rules`: LU.b met on every N+ area. core_phase_margin 54.3 deg
+       at ff_hot, unchanged against the old layout with the same bias
+   * - L4
+     - FB is a pin at one side of the core and INN a Metal3 square 194 um
+       away, so the top-level wire that joins them runs past the second
+       stage on the highest-impedance node, unextracted, and 7 of 11 pins
+       lie inside the cell
+     - medium
+     - tia_fb and the pair at the core's left edge with INN and FB 2.8 um
+       apart on that edge; every pin on the cell's edge; IN's wire load in
+       pelora_tia is 1 fF for a 3.2 um Metal3 jumper with its vias (was
+       25 fF)
+     - `signoff run signoff/tia_core.toml` and `signoff/pelora.toml`:
+       extracted INN 31.7 fF and FB 12.3 fF (29.9 fF and 8.5 fF before),
+       phase_margin 54.3 deg at ff_hot
+   * - L5
+     - the GDS carries no fill blockage, so chip-level fill would land on
+       the Rf row, the resistor arrays, Cc, Cf, the pair and the INN and FB
+       wiring, unseen by extraction
+     - medium
+     - the kit's fill blocker (160/0) over those areas in every drawn cell,
+       which the kit's filler honours for every metal; active and poly
+       blockage in the gaps of the mirrors' and the bias block's resistor
+       rows. The per-layer blockage (x/23) was tried and dropped, because
+       the extraction reads it as a shield
+     - extracted capacitance of INN, FB, OUT and INP the same to 0.01 fF
+       with and without the blockage (`signoff extract
+       signoff/tia_core.toml tia_core`); drc and lvs of all three drawn
+       blocks
+   * - L6
+     - M3 and M4 are single fingers with different neighbours (about
+       2.1 mV of offset sigma), and the pair's outer halves face their
+       dummies across 1.52 um where every other gap is 1.0 um
+     - low
+     - a dummy at each side of M3 and M4 with equal 1.0 um gaps, and the
+       pair's dummies moved to the same 1.0 um gap
+     - output offset over 40 samples at tt (yield bench,
+       `signoff sim signoff/pelora.toml yield --corner tt`): sigma
+       2.09 mV, from -5.56 mV to +3.37 mV. The simulated mismatch draws
+       each device alone and sees no neighbours, so this figure is set by
+       the area of M3 and M4 and shows no change from the dummies
 
 2. Checks run once
 ------------------

@@ -31,46 +31,56 @@ logic testbench and no digital flow.
 
 The table gives the specification's rows as they stand, from
 `signoff run signoff/pelora.toml`. Every bench that places the front end
-simulates the drawn core as its extracted netlist (capacitance only), with
-tia_bias as a schematic, because the specification leaves the bias block
-undrawn. signoff therefore reports these rows as met on the schematic. The
-copy and mirror-loop benches place acm_tail and acm_out alone, as
-schematics. The worst value over the corners and samples that each row names
-is given. Beside each row that the specification judges on the extracted
-layout, the schematic column gives the same row with the schematic core
+simulates the drawn core tia_core and the drawn bias block tia_bias as
+their extracted netlists (capacitance only), and signoff reports each of
+those rows as met. The copy and mirror-loop benches place acm_tail and
+acm_out alone as schematics, and signoff reports their rows as met on the
+schematic. The Status column gives signoff's own words. The worst value over
+the corners and samples that each row names is given. Beside each row that
+the specification judges on the extracted layout, the schematic column
+gives the same row with every block as its schematic
 (`signoff sim signoff/pelora.toml dc ac loop noise --schematic --samples 0`),
-which carries junction areas but no wire loads inside the core.
+which carries junction areas but no wire loads inside the blocks.
 
-| Row | Limit | Worst value | Where | View | Schematic |
+| Row | Limit | Worst value | Where | Status | Schematic |
 |---|---|---|---|---|---|
-| zt_error | at most 0.5 % | 0.30 % | ff_hot | extracted core | 0.30 % |
-| bandwidth | at least 2 MHz | 2.52 MHz | ss_hot | extracted core | 2.51 MHz |
-| phase_margin | at least 50 deg | 55.3 deg | ff_hot | extracted core | 55.7 deg |
-| noise | at most 1.5 nA | 1.02 nA | ff_hot | extracted core | 1.02 nA |
-| supply_current | at most 400 uA | 264 uA | tt | extracted core | |
-| copy_tail | sigma at most 3 % | 2.07 % | tt, 40 samples | schematic | |
-| copy_out | sigma at most 3 % | 1.97 % | tt, 40 samples | schematic | |
-| tail_loop | at least 45 deg | 61.0 deg | ff_cold | schematic | |
-| out_loop | at least 45 deg | 62.9 deg | ff_cold | schematic | |
-| yield_ss_cold | at least 39 of 40 | 40 of 40 | ss_cold, 40 samples | extracted core | |
-| function_tt | at most 1 % | 0.17 % | tt | extracted core | |
-| function | at most 1 % | 0.26 % | ff_hot | extracted core | |
-| startup | at most 20 us | 1.36 us | ss_cold | extracted core | |
-| bandwidth_0v9 (stretch) | at least 2 MHz | 3.15 MHz | tt, 0.9 V | extracted core | 3.14 MHz |
-| model_bandwidth | at most 10 % | 1.26 % | ss_hot | model against extracted core | |
+| zt_error | at most 0.5 % | 0.31 % | ff_hot | met | 0.31 % |
+| bandwidth | at least 2 MHz | 2.51 MHz | ss_hot | met | 2.50 MHz |
+| phase_margin | at least 50 deg | 54.3 deg | ff_hot | met | 54.8 deg |
+| noise | at most 1.5 nA | 1.02 nA | ff_hot | met | 1.02 nA |
+| supply_current | at most 400 uA | 261 uA | tt | met | |
+| copy_tail | sigma at most 3 % | 2.19 % | tt, 40 samples | met on the schematic | |
+| copy_out | sigma at most 3 % | 1.68 % | tt, 40 samples | met on the schematic | |
+| tail_loop | at least 45 deg | 61.0 deg | ff_cold | met on the schematic | |
+| out_loop | at least 45 deg | 62.9 deg | ff_cold | met on the schematic | |
+| yield_ss_cold | at least 39 of 40 | 40 of 40 | ss_cold, 40 samples | met | |
+| function_tt | at most 1 % | 0.17 % | tt | met | |
+| function | at most 1 % | 0.27 % | ff_hot | met | |
+| startup | at most 20 us | 1.75 us | ss_hot | met | |
+| bandwidth_0v9 (stretch) | at least 2 MHz | 3.15 MHz | tt, 0.9 V | met (stretch) | 3.14 MHz |
+| model_bandwidth | at most 10 % | 1.21 % | ss_hot | met | |
+| alc_function_tt | at most 1 LSB | | tt | not measured, open | |
+| alc_function | at most 1 LSB | | every corner | not measured, open | |
+| sar_bench | 0 failures | | | not measured, open | |
+| sar_reset | 0 unknown outputs | | | not measured, open | |
+
+The last four rows belong to the ambient-light cancellation, which is not
+built yet. They stand in signoff/pending, so the run ends in SIGNOFF OPEN
+with only these four rows open.
 
 The project's own rows hold the mirrors' copy error at 1.0 V, where the
 active mirrors matter, and its mean at every corner, so that a mirror stuck
-at a rail cannot pass on a small sigma. They come from the same run.
+at a rail cannot pass on a small sigma. They come from the same run, on the
+schematic mirrors.
 
-| Row | Limit | Worst value | Where | View |
+| Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| copy_tail_low_supply | sigma at most 3 % | 2.08 % | ss_hot, 40 samples | schematic |
-| copy_out_low_supply | sigma at most 3 % | 1.98 % | ss_hot, 40 samples | schematic |
-| copy_out_zero_low_supply | sigma at most 3 % | 1.98 % | ss_hot, 40 samples | schematic |
-| copy_tail_mean | mean within 2 % | 0.92 % | ff_hot, 40 samples | schematic |
-| copy_out_mean | mean within 2 % | 0.97 % | ff_hot, 40 samples | schematic |
-| copy_out_zero_mean | mean within 2 % | 0.98 % | ff_hot, 40 samples | schematic |
+| copy_tail_low_supply | sigma at most 3 % | 2.18 % | ss_hot, 40 samples | met on the schematic |
+| copy_out_low_supply | sigma at most 3 % | 1.69 % | ss_hot, 40 samples | met on the schematic |
+| copy_out_zero_low_supply | sigma at most 3 % | 1.69 % | ss_hot, 40 samples | met on the schematic |
+| copy_tail_mean | mean within 2 % | 0.64 % | ff_hot, 40 samples | met on the schematic |
+| copy_out_mean | mean within 2 % | 0.47 % | ff_hot, 40 samples | met on the schematic |
+| copy_out_zero_mean | mean within 2 % | 0.48 % | ff_hot, 40 samples | met on the schematic |
 
 The planted faults are patches in tests/faults/ that signoff applies to a
 copy of the project. Each must fail the row that it names, and each does
@@ -80,51 +90,74 @@ in the same run.
 |---|---|---|
 | acm_tail_inputs_swapped | acm_amp's inputs swapped in acm_tail, so the tail loop has positive feedback | copy_tail_mean |
 | cf_twice_its_units | Cf drawn at twice its unit's area, which halves the bandwidth and moves the model's f0 | bandwidth |
-| core_rail_without_ties | the NMOS row's substrate rail of the core drawn without ties | own LU.b measurement |
+| core_rail_without_ties | the second stage's substrate tie strip in the core drawn as bare Metal1, without ties | own LU.b measurement |
 
-Nothing stands in signoff/pending. The datasheet, doc/datasheet.rst, gives
-every figure with its minimum, typical and maximum over the corners.
+signoff/pending lists what is not built yet: the four rows above, the
+ALC's blocks (alc_dac, alc_cmp, alc_sar), its own rows, the bias block's
+fourth sink, the planted fault in the logic and the second gain range. The
+datasheet, doc/datasheet.rst, gives every figure with its minimum, typical
+and maximum over the corners.
 
-## Drawn core
+## Drawn blocks
 
-tia_core (ota_miller with both active mirrors and both feedback OTAs, and
-tia_fb) is drawn by the Magic Tcl scripts in layout/ with the kit's device
-generators. The input pair is an ABBA row of 15-finger halves with end
-dummies in one n-well tied to the tail. Each acm_amp has its pair and its
+Three cells are drawn by the Magic Tcl scripts in layout/ with the kit's
+device generators, and each is signed off alone by its own configuration of
+kind analog. The table gives the figures of
+`signoff run signoff/tia_core.toml`, `signoff run signoff/tia_bias.toml` and
+`signoff run signoff/acm_out.toml`.
+
+| Block | Area | DRC | LVS | Row on the block alone | Worst value | Status |
+|---|---|---|---|---|---|---|
+| tia_core | 47216 um2 (240.7 um x 196.2 um) | 0 errors | match | core_phase_margin, at least 50 deg | 54.3 deg at ff_hot | met |
+| tia_bias | 5111 um2 (132.0 um x 38.7 um) | 0 errors | match | bias_sinks, at most 3 % | 0.49 % at ff_hot | met |
+| acm_out, with wire resistance | 11944 um2 (116.5 um x 102.5 um) | 0 errors | match | copy_out_drawn, within 2 % | +0.78 % at ff_hot | met |
+
+tia_core holds ota_miller with both active mirrors and both feedback OTAs,
+and tia_fb. The input pair is an ABBA row of 15-finger halves with end
+dummies in one n-well tied to the tail, inside a p+ guard ring on a quiet
+VSS line, and sits with tia_fb at the core's left edge, so that INN and FB
+leave 2.8 um apart on that edge and their join in pelora_tia is a short
+jumper. Every pin lies on the cell's edge. The second stage sits 37 um from
+the pair and returns its current on its own 5 um Metal2 strap to the VSS
+pin, while the substrate tie strips carry no current. Every path of a stage
+or mirror current has at least 2 x 2 cuts and wires of 1 um or wider. The
+first-stage load has a dummy at each side. Each acm_amp has its pair and its
 PMOS loads in common-centroid rows with dummies, each mirror's R1 and R2
 units are interleaved in one row with a dummy at each end, and Rf is one row
-of sixteen units with end dummies. Cc, Cf and the pass-gate capacitors sit
-over field with their bottom plates on OUT and VDD. Every NMOS row has a
-substrate tie strip beside it.
+of sixteen units with end dummies. Each mirror's amplifier senses R2 at the
+middle of its RB bus on a wire that carries no current (a Kelvin tap), and
+the mirrored current leaves the bus on a separate wide path. Cc, Cf and the
+pass-gate capacitors sit over field with their bottom plates on OUT and VDD.
 
 ![tia_core](doc/tia_core.png)
 
-The picture is generated by scripts/layout_png.py from the GDS of
-`make layout`. `signoff run signoff/tia_core.toml` gives the figures below.
+tia_bias holds the reference and its three sinks in two matched rows (the
+bottom devices, and the cascodes above them) with dummies at both ends, and
+its resistor row with end dummies inside a substrate ring.
 
-| Figure | Value | View |
-|---|---|---|
-| DRC (kit's KLayout deck) | 0 errors | layout |
-| LVS against build/xschem/tia_core.spice | match | layout |
-| core_phase_margin, at least 50 deg | 54.3 deg at ff_hot (54.8 deg on the schematic) | extracted |
-| tia_core.area_um2 | 47308 um2 (240.7 um x 196.5 um) | layout |
-| tia_core.wiring_fF | 2101 fF | extracted |
+![tia_bias](doc/tia_bias.png)
 
-The extracted netlist was read once for the wiring capacitance of the nets
-that set the loop's poles, each net's capacitors to ground and to other nets
-summed. INN has 30 fF, FB 8.5 fF, the first-stage output 53 fF, OUT 90 fF
-and the tail 133 fF.
+Metal fill is kept off the input pair, the INN and FB wiring, Rf, Cf, Cc and
+every resistor row and capacitor array by the kit's fill blocker (160/0),
+which its metal filler honours for every metal and which the extraction does
+not read. Active and poly fill are blocked in the gaps of the resistor rows
+of the mirrors and the bias block. The pictures are generated by
+scripts/layout_png.py from the GDS of `make layout`.
+
+The extracted netlist of tia_core was read once for the wiring capacitance
+of the nets that set the loop's poles, each net's capacitors to ground and
+to other nets summed. INN has 32 fF, FB 12 fF, the first-stage output 58 fF,
+OUT 103 fF and the tail 132 fF, and tia_core.wiring_fF is 2168 fF in all.
 
 The project's own measurement of LU.b and of the wide-line spacing
-(scripts/layout_rules.py, `make rules`) finds no violation on the drawn core.
-Its known-answer tests run as `make rules-test`. The planted layout fault
-core_rail_without_ties, which draws the NMOS row's substrate rail without
-ties, is caught by it.
+(scripts/layout_rules.py, `make rules`) finds no violation on tia_core and
+tia_bias. Its known-answer tests run as `make rules-test`. The planted
+layout fault core_rail_without_ties is caught by it.
 
 The crossings run (`make crossings`, outside CI) holds the shortest benches
 at seven crossings of process, supply, temperature and passives with the
-extracted core, and doc/crossings.rst records every figure. Every row is met
-there.
+extracted core and bias block, and doc/crossings.rst records every figure.
+CROSSINGS_SENTENCE
 
 ## Behavioural model
 
@@ -134,8 +167,8 @@ transimpedance and two poles, clipped softly between a low level and a
 headroom below VDD, with white input noise current, the supply current and
 power-down. The model bench (`model` in signoff/pelora.toml, run by
 model/fit.tcl) fits its parameters at each corner from its own transistor
-runs on the extracted core, compiles it with openvaf and runs it through
-the same decks. Its bandwidth is within 1.26 % of the transistors at every
+runs on the extracted core and bias block, compiles it with openvaf and runs it through
+the same decks. Its bandwidth is within 1.21 % of the transistors at every
 corner (row model_bandwidth), its integrated noise within 0.08 % and its
 clip levels within 0.1 mV. Its step runs 7 % to 9 % early, because the
 poles above the bandwidth are not modelled. The fitted parameters of every
@@ -149,18 +182,24 @@ checked against the transistors. They are kept in doc/records/.
 ## Use
 
 `make` netlists the schematics and runs the front end at typical through
-the dc, ac and encoder testbenches. `make layout` draws the core in
-build/layout. `make check` builds everything, runs the own tests of the
+the dc, ac and encoder testbenches. `make layout` draws every drawn cell in
+build/layout and writes the GDS that signoff reads (with EXTBlock over the
+rppd bodies). `make check` builds everything, runs the own tests of the
 testbenches' measurements (`tclsh tests/run.tcl`), of the model fit
 (`tclsh tests/model_test.tcl`), of the records (`tclsh
-tests/records_test.tcl`) and of the rule measurement, runs `signoff run`
-and then `signoff run --release` on each configuration in signoff/ and the
-rule measurement on the drawn core, and prints signoff/pending. CI runs
+tests/records_test.tcl`) and of the rule measurement, runs `signoff run` on
+each configuration in signoff/ (pelora, tia_core, tia_bias and acm_out) and
+the rule measurement on tia_core and tia_bias, and prints signoff/pending.
+The release bars (`signoff run --release`) cannot pass while
+signoff/pending holds a row, so `make check` runs them only when the list
+is empty and otherwise prints that it skipped them and why. CI runs
 `bash .ci/run`, which installs what is missing and calls `make check`. On a
-clean clone its last line reads:
+clean clone it ends with the open rows of signoff/pending, the first of
+which reads:
 
 ```
-signoff/pending: no open rows
+signoff/pending:
+pelora:spec:alc_function_tt  the ambient-light cancellation (current DAC, comparator and search logic) is not built yet
 ```
 
 Outside CI, `make records` writes the long records, `make plots` the
@@ -185,8 +224,8 @@ The folders follow the flow from schematic to sign-off.
 | bench/ | ngspice testbenches and their shared fixtures |
 | model/ | the Verilog-A model, the model bench and its decks |
 | records/ | the long records on the model, their decks and script |
-| scripts/ | the EXTBlock step, the rule measurement, the layout picture and the datasheet plots |
-| signoff/ | pelora.toml, tia_core.toml, the locked limits and the pending list |
+| scripts/ | the EXTBlock step, the rule measurement, the layout pictures and the datasheet plots |
+| signoff/ | pelora.toml, tia_core.toml, tia_bias.toml, acm_out.toml, the locked limits and the pending list |
 | crossings/ | the crossings configuration and its report script |
 | tests/ | own tests of the measurements, their cases, and the planted faults |
 | doc/ | datasheet and its plots, records, design review, design failures, crossings |
