@@ -84,7 +84,15 @@ proc read_config {path} {
 }
 
 # Returns each row with its list of where and value pairs
-proc read_values {path} {
+# signoff names a run "configured" when every cell in it is the view that
+# the configuration gives it (the drawn core and bias block extracted), and
+# "schematic" while any cell is only a schematic, as the mirrors are in the
+# benches that place them alone. Any other netlist means another view was
+# read.
+set mirror_benches {copy acm_loop}
+
+proc read_values {path specs} {
+    global mirror_benches
     set lines [split [string trim [read_text $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "unexpected header in $path"
@@ -95,9 +103,10 @@ proc read_values {path} {
         if {[llength $fields] != 5} { error "cannot read line of $path: $line" }
         lassign $fields row where value unit netlist
         if {![string is double -strict $value]} { error "no number in $path: $line" }
-        # signoff names a run schematic while any cell in it is, and tia_bias
-        # is never drawn, so anything else means another netlist was read.
-        if {$netlist ne "schematic"} { error "a figure of an unexpected netlist: $line" }
+        if {![dict exists $specs $row]} { error "no row $row in the configuration: $line" }
+        set bench [lindex [split [dict get $specs $row figure] .] 0]
+        set expected [expr {$bench in $mirror_benches ? "schematic" : "configured"}]
+        if {$netlist ne $expected} { error "a figure of an unexpected netlist: $line" }
         dict lappend values $row $where $value
     }
     return $values
@@ -115,7 +124,7 @@ proc read_report {path} {
 }
 
 lassign [read_config $config] corners specs
-set values [read_values [file join $run_dir spec values.csv]]
+set values [read_values [file join $run_dir spec values.csv] $specs]
 set report [read_report [file join $run_dir report.json]]
 set crossings [lmap corner $corners { dict get $corner name }]
 

@@ -45,7 +45,7 @@ set cases [list \
         {phase_margin b_hot 48.0 {at least 50}}
     } \
     no_figure [list \
-        {values.csv "startup,b_hot,1.25,us,schematic\n" ""} \
+        {values.csv "startup,b_hot,1.25,us,configured\n" ""} \
         [status startup fail] \
     ] {
         {b_hot 0.300 2.25 54.0 1.100 64.0 63.0 none 0.50}
@@ -65,6 +65,12 @@ set cases [list \
     other_crossing [list \
         {values.csv out_pair_vds,a_cold,0.09 out_pair_vds,a_cold,0.07} \
     ] fails \
+    schematic_front_end {
+        {values.csv "zt_error,b_hot,0.3,%,configured" "zt_error,b_hot,0.3,%,schematic"}
+    } fails \
+    configured_mirror {
+        {values.csv "tail_loop,b_hot,64.0,deg,schematic" "tail_loop,b_hot,64.0,deg,configured"}
+    } fails \
     no_report {{report.json * ""}} fails \
     no_spec_check [list [list report.json {"spec": } {"other": }]] fails \
     no_values {{values.csv * ""}} fails \

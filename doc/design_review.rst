@@ -140,12 +140,14 @@ each repair.
      - medium
      - the crossings run holds every row of dc, ac, loop, noise, acm_loop
        and startup at seven crossings, outside CI
-     - `make crossings` on the extracted core, every row met at every
-       crossing: phase_margin 54.7 deg at ff_hot_1v0, bandwidth 2.51 MHz
-       at ff_wcs_hot_1v32, zt_error 0.31% at sf_hot_1v0, noise 1.02 nA at
-       ff_hot_1v0, tail_loop 61.3 and out_loop 63.1 deg and startup 1.28 us
-       at ss_bcs_cold_1v0, where the powered-down operating point converged
-       only by ngspice's transient fallback
+     - `make crossings` on the extracted core and bias block, every row met
+       at every crossing: phase_margin 53.8 deg at ff_hot_1v0, bandwidth
+       2.50 MHz at ff_wcs_hot_1v32, zt_error 0.31% at ff_hot_1v0 and
+       sf_hot_1v0, noise 1.02 nA at ff_hot_1v0, tail_loop 61.3 and
+       out_loop 63.1 deg at ss_bcs_cold_1v0, startup at most 1.63 us, and
+       bias_sinks at most 0.60% at ff_wcs_hot_1v32. The startup bench's
+       powered-down operating point converged only by ngspice's transient
+       fallback
    * - CR2
      - acm_amp's NMOS pair sits near its VDSAT (DR1), and a skewed process
        at 1.0 V can push it further into the linear region, where the
@@ -156,7 +158,7 @@ each repair.
      - `make crossings`: the pair runs 77 mV into the linear region at
        fs_hot_1v0 in both mirrors (VDS 69 mV against VDSAT 146 mV), 47 mV
        at ff_hot_1v0 and 24 mV at fs_cold_1v0. The copy error sigma over
-       40 samples at fs_hot_1v0 is 2.11% (tail) and 2.01% (second stage)
+       40 samples at fs_hot_1v0 is 2.25% (tail) and 1.70% (second stage)
    * - LY1
      - extraction adds capacitance at INN, at the first-stage output and at
        OUT, and the phase margin at ff_hot had 5.5 degrees in hand on the

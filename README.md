@@ -157,7 +157,8 @@ layout fault core_rail_without_ties is caught by it.
 The crossings run (`make crossings`, outside CI) holds the shortest benches
 at seven crossings of process, supply, temperature and passives with the
 extracted core and bias block, and doc/crossings.rst records every figure.
-CROSSINGS_SENTENCE
+Every row is met there, the phase margin at 53.8 deg (ff at 1.0 V and 105 C)
+and bias_sinks at 0.60 % (ff with wcs passives at 1.32 V and 105 C) at worst.
 
 ## Behavioural model
 
