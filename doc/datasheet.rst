@@ -19,7 +19,9 @@ mirrors. Each senses its current on two ratioed rppd arrays, and a small
 symmetrical OTA drives the gate of a PMOS pass device until both resistor
 drops are equal, so the copy holds with the pass device in its linear
 region at the bottom of the rail. A 1 uA bias current sets every current
-in the block, and a power-down pin turns the whole block off.
+in the block through tia_bias, whose reference and sinks have bottom
+devices of 2 um by 16 um in strong inversion under cascodes, and a
+power-down pin turns the whole block off.
 
 .. code-block:: text
 
@@ -37,7 +39,8 @@ in the block, and a power-down pin turns the whole block off.
                         IN, photodiode
 
 The core (tia_core, both stages with both mirrors and the feedback network)
-is drawn and extracted. The bias block tia_bias is a schematic.
+and the bias block tia_bias are drawn, and every testbench that places the
+front end simulates both as extracted netlists.
 
 2. Ports
 --------
@@ -60,7 +63,7 @@ ports are listed in the table below.
      - ground
    * - IBIAS
      - input
-     - bias current of 1 uA sunk into the block, at about 0.3 V
+     - bias current of 1 uA sunk into the block, at 0.46 V to 0.55 V
    * - VREF
      - input
      - photodiode reference, 0.3 V; drives only the gate of the input pair
@@ -75,6 +78,11 @@ ports are listed in the table below.
    * - PD
      - input
      - power-down, active high, CMOS levels of VDD
+
+The IBIAS voltage is that of the extracted tia_bias in the bias testbench
+of `signoff run signoff/tia_bias.toml` (0.457 V at ff_hot, 0.549 V at
+ss_cold). The model bench of section 4 gives the same range with the whole
+front end.
 
 3. Operating conditions
 -----------------------
@@ -130,12 +138,15 @@ also those of the testbenches in bench/.
 4. Electrical characteristics
 -----------------------------
 
-The figures come from one run of `signoff run signoff/pelora.toml` at the
-five corners of the table below. Typical is the tt corner, and minimum and
-maximum are taken over all five. Every testbench that places the front end
-simulates the drawn core as its extracted netlist (capacitance only) and
-tia_bias as its schematic, and the view column says so as "extracted".
-Figures marked "schematic" place the mirror cells alone as schematics.
+The figures of sections 4, 5, 6 and 9 come from one whole run of
+`signoff run signoff/pelora.toml -j 8` on this design, called the
+front-end run below. It ended in SIGNOFF OPEN with only the four rows of
+the ambient-light cancellation open, because that block is not built.
+Typical is the tt corner, and minimum and maximum are taken over the five
+corners of the table below. Every testbench that places the front end
+simulates tia_core and tia_bias as their extracted netlists (wiring
+capacitance only), which the view column gives as "extracted". Figures
+marked "schematic" place the mirror cells alone as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -172,9 +183,10 @@ Figures marked "schematic" place the mirror cells alone as schematics.
      - 105 C
      - best case (low)
 
-The electrical characteristics are listed in the table below. The bench
-column names the testbench of signoff/pelora.toml that printed the figure.
-Limits of the specification are given where it sets one.
+The electrical characteristics of the front-end run are listed in the table
+below. The bench column names the testbench of signoff/pelora.toml that
+printed the figure. Limits of the specification are given where it sets
+one.
 
 .. list-table::
    :header-rows: 1
@@ -199,30 +211,30 @@ Limits of the specification are given where it sets one.
    * - Transimpedance error against Rf's own value, 0 to 4 uA
      - 0.14
      - 0.20
-     - 0.30
+     - 0.31
      - %
      - at most 0.5
      - dc
      - extracted
    * - Output offset at 0 uA, OUT - VREF
-     - -0.86
-     - -0.48
+     - -0.88
+     - -0.49
      - -0.29
      - mV
      -
      - model
      - extracted
    * - -3 dB bandwidth at 0 uA
-     - 2.52
-     - 3.15
-     - 4.00
+     - 2.51
+     - 3.14
+     - 3.99
      - MHz
      - at least 2
      - ac
      - extracted
    * - -3 dB bandwidth at 4 uA
-     - 2.58
-     - 3.17
+     - 2.57
+     - 3.16
      - 4.01
      - MHz
      - at least 2
@@ -231,22 +243,22 @@ Limits of the specification are given where it sets one.
    * - Peaking of the response
      - 0
      - 0
-     - 0.35
+     - 0.45
      - dB
      -
      - ac
      - extracted
    * - Phase margin of the transimpedance loop
-     - 55.3
-     - 61.9
+     - 54.3
+     - 61.8
      - 68.0
      - deg
      - at least 50
      - loop
      - extracted
    * - Input noise current, 1 kHz to 2 MHz
-     - 0.68
-     - 0.84
+     - 0.67
+     - 0.83
      - 1.02
      - nA rms
      - at most 1.5
@@ -255,15 +267,15 @@ Limits of the specification are given where it sets one.
    * - Settled step of a 0 to 4 uA square wave at 250 kHz, error against Rf
      - 0.12
      - 0.17
-     - 0.26
+     - 0.27
      - %
      - at most 1
      - encoder
      - extracted
    * - Delay of a 0 to 4 uA step to half its swing
-     - 61.8
-     - 78.0
-     - 97.5
+     - 61.9
+     - 78.3
+     - 98.2
      - ns
      -
      - model
@@ -279,22 +291,22 @@ Limits of the specification are given where it sets one.
    * - Lowest output
      - 2.8
      - 3.7
-     - 6.5
+     - 6.1
      - mV
      -
      - model
      - extracted
    * - Supply current at 0 uA
-     - 245.9
-     - 263.1
-     - 289.7
+     - 244.2
+     - 259.9
+     - 270.4
      - uA
      -
      - model
      - extracted
    * - Supply current at typical, 1.2 V, 27 C, bias source included
      -
-     - 264.1
+     - 260.9
      -
      - uA
      - at most 400
@@ -334,7 +346,7 @@ pass gates to VDD and the second-stage gate to VSS, and pulls OUT to VSS
 through an NMOS switch, so the next stage sees a defined low. The front end
 has no self-biased loop, because every current comes from IBIAS. After PD
 falls, each mirror loop finds its operating point from a pass gate at VDD.
-The characteristics are listed in the table below.
+The characteristics from the front-end run are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -350,8 +362,8 @@ The characteristics are listed in the table below.
      - View
    * - Supply current into VDD with PD high
      - 0.003
-     - 0.045
-     - 2.91
+     - 0.041
+     - 2.67
      - uA
      -
      - model
@@ -365,26 +377,38 @@ The characteristics are listed in the table below.
      - model
      - extracted
    * - Start-up, PD release to OUT within 4 mV of its final value at 2 uA
-     - 0.99
-     - 1.17
      - 1.36
+     - 1.54
+     - 1.75
      - us
      - at most 20
      - startup
      - extracted
 
 The largest power-down current is leakage at ff_hot. The supply bench,
-which also counts the bench's 1 uA bias source, gives 1.07 uA at tt.
+which also counts the bench's 1 uA bias source, gives 1.06 uA at tt. With
+PD high the start-up bench found its operating point only through ngspice's
+transient fallback at every corner, as the run notes. Its figure is taken
+from the transient that follows, in which the bench checks that OUT is low
+before the release and that the front end wakes.
 
 6. Active current mirrors
 -------------------------
 
 Both mirrors hold their copy with the pass device in its linear region at
 1.0 V. The copy error follows sigmaI/I = sqrt((sigmaVos/Vdrop)^2 +
-(sigmaR/R)^2) with a sense drop Vdrop of 120 mV. The copy bench places each
-mirror alone with its drain held at its in-circuit voltage, and the
-acm_loop bench opens each mirror's loop with a Tian probe. Both run the
-mirror cells as schematics. The figures are listed in the table below.
+(sigmaR/R)^2) with a sense drop Vdrop of 120 mV. R2 is sensed by a Kelvin
+tap at the middle of the RB bus, and the output current takes its own wide
+path. The copy bench places each mirror alone with its drain held at its
+in-circuit voltage, and reads the VDSAT of acm_amp's pair from a probe copy
+of the device, so it also runs on an extracted netlist. The acm_loop bench
+opens each mirror's loop with a Tian probe.
+
+In the front-end run both benches place the mirror cells as schematics. The
+drawn acm_out is also signed off alone by `signoff run
+signoff/acm_out.toml`, which runs the copy bench on acm_out extracted with
+wire resistance, at the five corners and without mismatch. That run ended
+in SIGNOFF PASS. The figures of both runs are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -397,21 +421,21 @@ mirror cells as schematics. The figures are listed in the table below.
      - Limit
      - Bench
    * - Copy error, sigma of 40 samples at tt
-     - 2.07
-     - 1.97
+     - 2.19
+     - 1.68
      - %
      - at most 3
      - copy
    * - Copy error, sigma of 40 samples at 1.0 V, worst of ss_cold and
        ss_hot
-     - 2.08
-     - 1.98
+     - 2.18
+     - 1.69
      - %
      - at most 3
      - copy
    * - Copy error, largest mean of 40 samples over the five corners
-     - 0.92
-     - 0.97
+     - 0.64
+     - 0.47
      - %
      - within 2
      - copy
@@ -439,55 +463,130 @@ mirror cells as schematics. The figures are listed in the table below.
      - MHz
      -
      - acm_loop
+   * - Copy error of the drawn cell, extracted with wire resistance, range
+       over the five corners (acm_out run)
+     -
+     - -0.09 to +0.78
+     - %
+     - within 2
+     - copy
 
 The least VSD of acm_out is reached at full-scale output (4 uA), where OUT
 stands highest. The second-stage mirror at zero-light output has a copy
-error sigma of 1.98 % at 1.0 V, and its largest mean is 0.98 %.
+error sigma of 1.69 % at 1.0 V, and its largest mean is 0.48 %. The largest
+means of both mirrors are at ff_hot. The drawn acm_out copies 0.23 % high
+at tt, and its largest error is at ff_hot. acm_tail is drawn for tia_core
+and has no sign-off run of its own.
 
 7. Layout
 ---------
 
-The core tia_core is drawn by the Magic Tcl scripts in layout/ with the
-kit's device generators. The input pair is an ABBA row with end dummies in
-one n-well tied to the tail, each feedback OTA has its pair and loads in
-common-centroid rows with dummies, each mirror's R1 and R2 units are
-interleaved in one row with end dummies, and Rf is one row of sixteen units
-with end dummies. Cc, Cf and the pass-gate capacitors sit over field with
-their bottom plates on OUT or VDD, and a substrate tie strip runs beside
-every NMOS row.
+tia_core, tia_bias and acm_out are drawn by the Magic Tcl scripts in
+layout/ with the kit's device generators, and acm_tail, acm_out and tia_fb
+are placed in tia_core. The input pair and tia_fb stand at the left edge
+of the core, where INN and FB leave 2.8 um apart, and every pin of the core
+lies on its edge. The pair is an ABBA row with end dummies in one n-well
+tied to the tail, inside a p+ guard ring on a quiet VSS line. The second
+stage (M6) stands 36 um right of the pair's n-well on its own 5 um Metal2
+VSS strap, and every stage and mirror current path is wired 1 um wide or
+more with via arrays of 2 x 2 or larger. M3 and M4 have a dummy on each
+side, and each feedback OTA has its pair and loads in common-centroid rows
+with dummies. Each mirror's R1 and R2 units are interleaved in one row with
+end dummies, and Rf is one row of sixteen units with end dummies. Cc, Cf
+and the pass-gate capacitors sit over field with their bottom plates on OUT
+or VDD, and a substrate tie strip runs beside every NMOS row. Metal fill is
+blocked by the kit's fill blocker (160/0) over the pair, the INN and FB
+wiring, Rf, Cf, Cc and the resistor rows.
 
 .. image:: tia_core.png
    :width: 480
 
-The drawn core passes the kit's DRC and matches its schematic in LVS
-(`signoff run signoff/tia_core.toml`). Its size is given in the table
-below. tia_bias is not drawn.
+In tia_bias the bottom devices form one row of equal pitch with a dummy at
+each end, and each cascode sits straight above the drain of its bottom
+device. RB lies on its side above both rows in a ring of substrate ties,
+with a shorted dummy at each end tied to the ring.
+
+.. image:: tia_bias.png
+   :width: 480
+
+Each drawn cell is signed off on its own by `signoff run
+signoff/tia_core.toml`, `signoff run signoff/tia_bias.toml` and `signoff run
+signoff/acm_out.toml`. The three runs on this design ended in SIGNOFF PASS,
+and their figures are listed in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 28 24 24 24
 
    * - Figure
-     - Value
-     - Unit
-   * - Area of tia_core
-     - 47308
-     - um2
-   * - Width by height
-     - 240.7 by 196.5
-     - um
-   * - Extracted wiring capacitance
-     - 2101
-     - fF
+     - tia_core
+     - tia_bias
+     - acm_out
+   * - Area (um2)
+     - 47216
+     - 5110.7
+     - 11944
+   * - Width by height (um)
+     - 240.7 by 196.2
+     - 132.1 by 38.7
+     - 116.5 by 102.5
+   * - DRC errors
+     - 0
+     - 0
+     - 0
+   * - LVS
+     - 119 devices and 11 ports match
+     - 16 devices and 8 ports match
+     - 49 devices and 8 ports match
+   * - Extracted wiring capacitance (fF)
+     - 2168
+     - 150.8
+     - 806.4
+   * - Extracted wiring resistors
+     - not extracted
+     - not extracted
+     - 1529
+   * - Row of the cell's own run
+     - core_phase_margin
+     - bias_sinks
+     - copy_out_drawn
+   * - Worst value, at ff_hot
+     - 54.3 deg
+     - 0.49 %
+     - +0.78 %
+   * - Limit
+     - at least 50 deg
+     - at most 3 %
+     - within 2 %
+
+core_phase_margin closes the loop around the extracted core alone, fed by
+bench bias currents, and ranges from 54.3 deg to 68.7 deg over the five
+corners. bias_sinks is the largest error of any sink against the current
+that enters IBIAS, with each sink held at the voltage of its load in the
+front end, and ranges from 0.21 % to 0.49 %. Of the core's wiring, INN
+carries 31.7 fF, FB 12.3 fF and OUT 102.9 fF. The own measurement of LU.b
+and of the wide-line spacing rules (`make rules`) finds no violation in
+tia_core or tia_bias.
+
+The present design follows three repairs. The bias reference was starved at ff_hot,
+which made every sink, and with them every current of the front end, 8 %
+high there. Its bottom devices became 2 um by 16 um in strong inversion and
+its power-down switches 0.3 um wide, which raised IBIAS to the range of
+section 2. The core was redrawn around a quiet input, with the pair and
+tia_fb at its edge, the guard ring, the second stage on its own strap and
+fill kept off the high-impedance nodes. Both mirrors gained the Kelvin tap
+on R2 of section 6.
 
 8. Typical curves
 -----------------
 
 The plots are generated by scripts/datasheet_plots.py from the model bench
-of `make plots`, which runs `signoff sim signoff/pelora.toml model` at the
-five corners. The transistor curves are the front end with the extracted
-core and tia_bias as schematic, and the dashed curves are the Verilog-A
-model in the same testbench.
+of `make plots`, which runs `signoff sim signoff/pelora.toml model -j 2` at
+the five corners on this design. The transistor curves are the front end
+with tia_core and tia_bias extracted, and the dashed curves are the
+Verilog-A model in the same testbench. The plots' footnote, which the
+script writes as fixed text, still names tia_bias as a schematic. Every
+figure of this run equals that of the front-end run.
 
 The transimpedance at 0 uA is shown at the five corners.
 
@@ -526,15 +625,16 @@ in_psd. The model draws idd from VDD, or idd_pd under power-down, and
 presents IBIAS as a resistor rbias.
 
 The model bench (`model` in signoff/pelora.toml, model/fit.tcl) fits every
-parameter at each corner from its own transistor runs on the extracted core
-(dc from -8 to 20 uA, ac at 0 and 4 uA, noise at 0 and 4 uA, and a step).
-Zt is the chord over 0 to 4 uA, f0 and q are a least-squares fit of the
-magnitude up to the -3 dB frequency, averaged over both light levels, and
-vlow and the headroom are where OUT stops falling and rising. in_psd is set
-so that the model, with the bench's own VREF and photodiode noise, gives
-the transistors' integrated noise. The bench then compiles the model with
-openvaf, runs it through the same decks and prints its errors. The fitted
-parameters of the run of section 4 are listed in the table below.
+parameter at each corner from its own transistor runs on the extracted
+tia_core and tia_bias (dc from -8 to 20 uA, ac at 0 and 4 uA, noise at 0
+and 4 uA, and a step). Zt is the chord over 0 to 4 uA, f0 and q are a
+least-squares fit of the magnitude up to the -3 dB frequency, averaged over
+both light levels, and vlow and the headroom are where OUT stops falling
+and rising. in_psd is set so that the model, with the bench's own VREF and
+photodiode noise, gives the transistors' integrated noise. The bench then
+compiles the model with openvaf, runs it through the same decks and prints
+its errors. The fitted parameters of the front-end run are listed in the
+table below.
 
 .. list-table::
    :header-rows: 1
@@ -551,31 +651,31 @@ parameters of the run of section 4 are listed in the table below.
      - 108.48
      - 111.03
      - 88.85
-     - 90.91
+     - 90.90
    * - vos (mV)
-     - -0.48
+     - -0.49
      - -0.29
-     - -0.61
+     - -0.62
      - -0.40
-     - -0.86
+     - -0.88
    * - f0 (MHz)
-     - 3.204
-     - 3.323
-     - 2.581
-     - 4.044
-     - 3.219
+     - 3.193
+     - 3.322
+     - 2.560
+     - 4.035
+     - 3.114
    * - q
-     - 0.698
+     - 0.699
      - 0.571
-     - 0.700
-     - 0.701
-     - 0.831
+     - 0.704
+     - 0.702
+     - 0.853
    * - vlow (mV)
      - 3.7
      - 3.1
-     - 6.1
+     - 6.0
      - 2.8
-     - 6.5
+     - 6.1
    * - headroom (mV)
      - 7.7
      - 5.9
@@ -583,29 +683,29 @@ parameters of the run of section 4 are listed in the table below.
      - 8.4
      - 12.3
    * - sqrt(in_psd) (pA/sqrt(Hz))
-     - 0.590
-     - 0.477
-     - 0.689
-     - 0.510
-     - 0.715
+     - 0.583
+     - 0.472
+     - 0.679
+     - 0.506
+     - 0.718
    * - idd (uA)
-     - 263.1
-     - 245.9
-     - 257.5
-     - 269.0
-     - 289.7
+     - 259.9
+     - 244.2
+     - 252.1
+     - 266.4
+     - 270.4
    * - idd_pd (nA)
-     - 45
-     - 3.4
-     - 324
-     - 6.3
-     - 2908
+     - 41
+     - 3.1
+     - 293
+     - 5.7
+     - 2675
    * - rbias (kOhm)
-     - 307
-     - 394
-     - 298
-     - 305
-     - 212
+     - 500
+     - 547
+     - 541
+     - 462
+     - 453
 
 The model's agreement with the transistors in the same decks is listed in
 the table below. The bandwidth error is the locked row model_bandwidth.
@@ -623,17 +723,17 @@ the table below. The bandwidth error is the locked row model_bandwidth.
      - Limit
    * - Bandwidth error, worse of 0 and 4 uA (%)
      - 0.32
-     - 0.27
-     - 1.26
+     - 0.26
+     - 1.21
      - 0.20
-     - 0.41
+     - 0.44
      - at most 10
    * - Integrated noise error (%)
-     - 0.03
-     - 0.04
-     - 0.07
      - 0.02
-     - 0.00
+     - 0.02
+     - 0.04
+     - 0.01
+     - 0.01
      -
    * - Clip level error (mV)
      - 0.07
@@ -643,11 +743,11 @@ the table below. The bandwidth error is the locked row model_bandwidth.
      - 0.01
      -
    * - Step delay error (%)
-     - 7.9
-     - 6.8
-     - 8.7
-     - 7.9
-     - 9.1
+     - 8.0
+     - 6.9
+     - 8.9
+     - 8.0
+     - 9.5
      -
 
 The model is valid for the photodiode and load of section 3, which its
@@ -659,7 +759,6 @@ rises above 500 kHz, and the white level carries the same integral over
 leaves the clip at once, where the transistors let IN move and take time
 to recover. Each corner has its own parameters, and only the high clip
 level follows VDD within a corner.
-
 10. Long records
 ----------------
 
@@ -723,13 +822,101 @@ model's knee is narrower, so the model reads 3.8 mV high there.
 11. Verification
 ----------------
 
-`make check`, which CI runs on every change, runs the own tests of the
-measurements, the model fit and the records, `signoff run` and
-`signoff run --release` on signoff/pelora.toml and signoff/tia_core.toml,
-and the own layout rule measurement, and prints signoff/pending, which is
-empty. The planted
-faults are acm_tail_inputs_swapped (caught by copy_tail_mean),
-cf_twice_its_units (Cf drawn at twice its area, caught by bandwidth) and
-core_rail_without_ties (caught by the own LU.b measurement). The crossings
-of process, supply, temperature and passives beyond the five corners are
-recorded in crossings.rst.
+`make check`, which CI runs on every change, builds the netlists and the
+layout and runs the own known-answer tests of the bench measurements, the
+model fit, the records and the layout rule script. It then runs `signoff
+run` on each configuration in signoff/ (pelora.toml, tia_core.toml,
+tia_bias.toml and acm_out.toml) and the own measurement of LU.b and the
+wide-line spacing rules on tia_core and tia_bias. The release bars
+(`signoff run --release`) are run only while signoff/pending is empty.
+Otherwise `make check` prints a line saying that they were skipped, and it
+always ends by printing signoff/pending. The verdicts of the four runs on
+this design are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Configuration
+     - Verdict
+     - Open or failed
+   * - signoff/pelora.toml
+     - SIGNOFF OPEN
+     - alc_function_tt, alc_function, sar_bench, sar_reset
+   * - signoff/tia_core.toml
+     - SIGNOFF PASS
+     -
+   * - signoff/tia_bias.toml
+     - SIGNOFF PASS
+     -
+   * - signoff/acm_out.toml
+     - SIGNOFF PASS
+     -
+
+signoff/pending holds the parts of the specification that are not built
+yet, so the release bars are skipped. Its rows are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Row
+     - Not built
+   * - pelora:spec:alc_function_tt
+     - the ambient-light cancellation (current DAC, comparator and search
+       logic) at typical
+   * - pelora:spec:alc_function
+     - the search of the ambient-light cancellation at every corner
+   * - pelora:spec:sar_bench
+     - the search logic and its self-checking bench
+   * - pelora:spec:sar_reset
+     - the search logic and its reset test in Icarus
+   * - alc_dac
+     - the 7-bit current DAC into IN, its bench and its layout
+   * - alc_cmp
+     - the clocked comparator of OUT against IN and its layout
+   * - alc_sar
+     - the search logic, its link into the front end's benches and its
+       OpenROAD flow
+   * - alc_rows
+     - the project's own rows of the ambient-light cancellation
+   * - bias_il
+     - the fourth 1 uA sink IL of tia_bias, the DAC's reference
+   * - fault_logic
+     - the planted fault in the search logic
+   * - gain_range
+     - the second gain range (Rf2 and Cf2 behind a T-switch at FB and INN)
+       and its rows
+
+Each planted fault is applied as a patch, rebuilt and run by its
+configuration, which passes only if the named check fails. The faults and
+what caught them in the runs on this design are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 34 28
+
+   * - Fault
+     - Configuration
+     - Slip
+     - Caught by
+   * - acm_tail_inputs_swapped
+     - pelora.toml
+     - acm_amp's inputs swapped in acm_tail, so the tail mirror's loop
+       has positive feedback
+     - copy_tail_mean, -100 % at ss_cold
+   * - cf_twice_its_units
+     - pelora.toml
+     - Cf drawn at twice the area of its unit
+     - bandwidth, 1.05 MHz at ss_cold
+   * - core_rail_without_ties
+     - tia_core.toml
+     - the second stage's substrate tie strip drawn as bare Metal1
+       without ties
+     - own LU.b measurement (`make rules`)
+
+The crossings of process, supply, temperature and passives beyond the five
+corners are recorded in crossings.rst. That record was made with tia_bias
+as a schematic, before the bias reference was repaired, and `make
+crossings` has not been run again on this design.
