@@ -19,9 +19,9 @@ mirrors. Each senses its current on two ratioed rppd arrays, and a small
 symmetrical OTA drives the gate of a PMOS pass device until both resistor
 drops are equal, so the copy holds with the pass device in its linear
 region at the bottom of the rail. A 1 uA bias current sets every current
-in the block through tia_bias, whose reference and sinks have bottom
-devices of 2 um by 16 um in strong inversion under cascodes, and a
-power-down pin turns the whole block off.
+in the block through tia_bias, and a power-down pin turns the whole block
+off. The reference and the three sinks of tia_bias have bottom devices of
+2 um by 16 um in strong inversion under cascodes.
 
 .. code-block:: text
 
@@ -765,8 +765,12 @@ level follows VDD within a corner.
 Records too long for CI run on the fitted model with `make records`, which
 fits the model by the model bench at tt and ss_hot and writes the records
 in doc/records/. Each record names its corner and command, lists its misses
-and checks one point against the transistors at the same corner. The main
-figures are listed in the table below.
+and checks one point against the transistors at the same corner. The
+records were written by one `make records` on this design, whose fits equal
+those of the front-end run. Their transistor checks run tia_core and
+tia_bias extracted, although the text that records/record.tcl writes into
+each record still names tia_bias as a schematic. The main figures are
+listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -778,7 +782,7 @@ figures are listed in the table below.
      - View
    * - DC transfer over 0 to 6 uA in 10 nA steps, largest chord error
        against zt over 0 to 4 uA (%)
-     - 0.0001
+     - 0.0000
      - 0.0000
      - model
    * - Clip begins below 6 uA
@@ -787,37 +791,38 @@ figures are listed in the table below.
      - model
    * - OUT at 6 uA, model against transistors (mV)
      - -0.05
-     - +3.81
+     - +3.76
      - both
    * - 2000 edges at 250 kHz with seeded input noise, worst settled error
        (%)
-     - 0.102
-     - 0.110
+     - 0.101
+     - 0.108
      - model
    * - Same pattern, typical settled error (%)
-     - 0.020
+     - 0.019
      - 0.022
      - model
    * - Same pattern, edge delay, mean (ns)
-     - 71.75
-     - 88.87
+     - 71.92
+     - 89.41
      - model
-   * - Same pattern, edge delay, sigma and peak-to-peak (ps)
-     - 35 and 235
-     - 45 and 300
+   * - Same pattern, edge delay, sigma and peak-to-peak, larger of rising
+       and falling edges (ps)
+     - 35 and 238
+     - 44 and 285
      - model
    * - Step of one edge, model against transistors (mV)
-     - +0.001
+     - +0.000
      - +0.001
      - both
    * - Delay of one edge, model against transistors (ns)
-     - -6.2
-     - -8.6
+     - -6.3
+     - -8.8
      - both
 
 No figure of the records misses a limit of the specification. At ss_hot the
-transistors already compress at 6 uA, 0.3 uA short of their clip, while the
-model's knee is narrower, so the model reads 3.8 mV high there.
+transistors already compress at 6 uA, close to their clip near 6.2 uA,
+while the model's knee is narrower, so the model reads 3.8 mV high there.
 
 11. Verification
 ----------------
