@@ -386,11 +386,11 @@ The characteristics from the front-end run are listed in the table below.
      - extracted
 
 The largest power-down current is leakage at ff_hot. The supply bench,
-which also counts the bench's 1 uA bias source, gives 1.06 uA at tt. With
-PD high the start-up bench found its operating point only through ngspice's
-transient fallback at every corner, as the run notes. Its figure is taken
-from the transient that follows, in which the bench checks that OUT is low
-before the release and that the front end wakes.
+which also counts the bench's 1 uA bias source, gives 1.06 uA at tt. At
+ss_cold the operating point of the start-up transient converged only
+through ngspice's transient fallback, as the run notes. The bench checks
+that OUT is low before the release and that the front end wakes, and both
+checks held at every corner.
 
 6. Active current mirrors
 -------------------------
@@ -489,9 +489,9 @@ lies on its edge. The pair is an ABBA row with end dummies in one n-well
 tied to the tail, inside a p+ guard ring on a quiet VSS line. The second
 stage (M6) stands 36 um right of the pair's n-well on its own 5 um Metal2
 VSS strap, and every stage and mirror current path is wired 1 um wide or
-more with via arrays of 2 x 2 or larger. M3 and M4 have a dummy on each
-side, and each feedback OTA has its pair and loads in common-centroid rows
-with dummies. Each mirror's R1 and R2 units are interleaved in one row with
+more with via arrays of 2 x 2 or larger. M3 and M4 sit between two
+dummies, and each feedback OTA has its pair and loads in common-centroid
+rows with dummies. Each mirror's R1 and R2 units are interleaved in one row with
 end dummies, and Rf is one row of sixteen units with end dummies. Cc, Cf
 and the pass-gate capacitors sit over field with their bottom plates on OUT
 or VDD, and a substrate tie strip runs beside every NMOS row. Metal fill is
@@ -564,18 +564,18 @@ bench bias currents, and ranges from 54.3 deg to 68.7 deg over the five
 corners. bias_sinks is the largest error of any sink against the current
 that enters IBIAS, with each sink held at the voltage of its load in the
 front end, and ranges from 0.21 % to 0.49 %. Of the core's wiring, INN
-carries 31.7 fF, FB 12.3 fF and OUT 102.9 fF. The own measurement of LU.b
-and of the wide-line spacing rules (`make rules`) finds no violation in
-tia_core or tia_bias.
+carries 31.7 fF, FB 12.3 fF and OUT 102.9 fF. A run of `make rules` on
+this design, the own measurement of LU.b and of the wide-line spacing
+rules, finds no violation in tia_core or tia_bias.
 
-The present design follows three repairs. The bias reference was starved at ff_hot,
-which made every sink, and with them every current of the front end, 8 %
-high there. Its bottom devices became 2 um by 16 um in strong inversion and
-its power-down switches 0.3 um wide, which raised IBIAS to the range of
-section 2. The core was redrawn around a quiet input, with the pair and
-tia_fb at its edge, the guard ring, the second stage on its own strap and
-fill kept off the high-impedance nodes. Both mirrors gained the Kelvin tap
-on R2 of section 6.
+The present design follows three repairs. The bias reference was starved
+at ff_hot, which made every sink, and with them every current of the front
+end, 8 % high there. Its bottom devices became 2 um by 16 um in strong
+inversion and its power-down switches 0.3 um wide, which raised IBIAS to
+the range of section 2. The core was redrawn around a quiet input, with the
+pair and tia_fb at its edge, the guard ring, the second stage on its own
+strap and fill kept off the high-impedance nodes. Both mirrors gained the
+Kelvin tap on R2 of section 6.
 
 8. Typical curves
 -----------------
@@ -835,8 +835,8 @@ tia_bias.toml and acm_out.toml) and the own measurement of LU.b and the
 wide-line spacing rules on tia_core and tia_bias. The release bars
 (`signoff run --release`) are run only while signoff/pending is empty.
 Otherwise `make check` prints a line saying that they were skipped, and it
-always ends by printing signoff/pending. The verdicts of the four runs on
-this design are listed in the table below.
+always ends by printing signoff/pending. The verdicts of the front-end run
+and of the three block runs of section 7 are listed in the table below.
 
 .. list-table::
    :header-rows: 1
