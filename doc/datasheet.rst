@@ -145,8 +145,8 @@ the ambient-light cancellation open, because that block is not built.
 Typical is the tt corner, and minimum and maximum are taken over the five
 corners of the table below. Every testbench that places the front end
 simulates tia_core and tia_bias as their extracted netlists (wiring
-capacitance only), which the view column gives as "extracted". Figures
-marked "schematic" place the mirror cells alone as schematics.
+capacitance only), which the view column gives as "extracted". The mirror
+testbenches of section 6 place the mirror cells alone as schematics.
 
 .. list-table::
    :header-rows: 1
