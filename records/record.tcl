@@ -660,7 +660,7 @@ proc record_dc {corner fit output command} {
         [number %.0f [expr {1e9 * $dc_step}]] nA through the deck\
         records/dc_transfer.sp, with the bench sources of the encoder and dc\
         testbenches around it. Figures are from the model unless a table says\
-        transistors, which are the extracted core with tia_bias as a schematic."]
+        transistors, which are the extracted core and bias block."]
     append text "\n" [conditions $corner $header $parameters [list signoff sim signoff/pelora.toml \
         model --corner $corner --out $fit -j 1]]
 
@@ -822,8 +822,7 @@ proc record_encoder {corner fit output command} {
         [number %.0f [expr {1e6 * $first_edge}]] us to\
         [number %.0f [expr {1e6 * $stop}]] us, with the bench sources of the\
         encoder testbench around it. Figures are from the model unless a table\
-        says transistors, which are the extracted core with tia_bias as a\
-        schematic."]
+        says transistors, which are the extracted core and bias block."]
     append text "\n" [conditions $corner $header $parameters [list signoff sim signoff/pelora.toml \
         model --corner $corner --out $fit -j 1]]
 

@@ -38,7 +38,7 @@ SWEEPS = {
 }
 
 SOURCE      = "Model bench (model/fit.tcl), signoff sim signoff/pelora.toml model."
-TRANSISTORS = "Transistors: extracted core, tia_bias as schematic."
+TRANSISTORS = "Transistors: extracted core and bias block."
 MODEL       = "Model: Verilog-A fit"
 
 

@@ -7,7 +7,7 @@ The records are runs too long for CI, made on the fitted Verilog-A model of the 
     tclsh records/record.tcl dc_transfer C build/records/C/fit doc/records/dc_transfer_C.rst
     tclsh records/record.tcl encoder C build/records/C/fit doc/records/encoder_C.rst
 
-record.tcl reads the fit from build/records/C/fit/spec/model/C/ (the corner's header, the transistor netlists, the compiled model and its card) and runs the decks of this folder in build/records/C/, one ngspice thread each. Every run folder gets the kit's start-up file and a fixture.spice, which places either the fitted model or the transistors (tia_core extracted, tia_bias as a schematic, under spice/pelora_tia.spice) between the sources of bench/sources.inc. The exit status is 0 for a record without a miss and 1 for a record that lists one. A missing file, an unreadable card or waveform, an ngspice error, an incomplete run or a seed that did not take writes no record and exits with 2.
+record.tcl reads the fit from build/records/C/fit/spec/model/C/ (the corner's header, the transistor netlists, the compiled model and its card) and runs the decks of this folder in build/records/C/, one ngspice thread each. Every run folder gets the kit's start-up file and a fixture.spice, which places either the fitted model or the transistors (tia_core and tia_bias extracted, under spice/pelora_tia.spice) between the sources of bench/sources.inc. The exit status is 0 for a record without a miss and 1 for a record that lists one. A missing file, an unreadable card or waveform, an ngspice error, an incomplete run or a seed that did not take writes no record and exits with 2.
 
 The two records run the decks below.
 
@@ -16,7 +16,7 @@ The two records run the decks below.
 | dc_transfer_C.rst | dc_transfer.sp | 0 to 6 uA in 10 nA steps on the model and on the transistors |
 | encoder_C.rst | encoder.sp | 2000 edges with input noise on the model, twice, and the first 6 edges without noise on the model and on the transistors |
 
-At tt and ss_hot a DC record takes about 6 s and an encoder record a little over 1 min on one thread. Most of it goes to the two long model runs (17 s to 19 s each) and to the transistor check (30 s to 38 s). With both fits, `make records` took under 4 min for the two corners.
+At tt and ss_hot a DC record takes about 15 s and an encoder record about 2 min on one thread, on a machine shared with other runs, and `make records` took about 12 min for both corners.
 
 ## 2. Measurements
 
