@@ -224,6 +224,15 @@ one.
      -
      - model
      - extracted
+   * - Output offset at 0 uA, sigma of 40 mismatch samples at tt
+       (untrimmed)
+     -
+     - 2.09
+     -
+     - mV
+     -
+     - yield
+     - extracted
    * - -3 dB bandwidth at 0 uA
      - 2.51
      - 3.14
@@ -331,7 +340,10 @@ one.
 
 Where a bench prints a figure at 0 and at 4 uA, each corner counts with the
 worse of the two. The figures of the model bench are those of its
-transistor runs, which the model is fitted to.
+transistor runs, which the model is fitted to. The offset sigma comes from a
+separate run of the yield testbench with 40 fixed-seed mismatch samples at
+tt (`signoff sim signoff/pelora.toml yield --corner tt`), whose samples
+range from -5.56 mV to +3.37 mV. The block has no trim.
 
 The output clips softly at both ends. In the DC sweep of the model bench,
 OUT rises with the photocurrent until it is within the highest-output
@@ -922,6 +934,7 @@ what caught them in the runs on this design are listed in the table below.
      - own LU.b measurement (`make rules`)
 
 The crossings of process, supply, temperature and passives beyond the five
-corners are recorded in crossings.rst. That record was made with tia_bias
-as a schematic, before the bias reference was repaired, and `make
-crossings` has not been run again on this design.
+corners are recorded in crossings.rst, from `make crossings` on this design
+with the drawn core and bias block extracted. Every row is met at every
+crossing, with the phase margin at 53.8 deg (ff at 1.0 V and 105 C) and the
+bias sinks within 0.60 % at worst.
