@@ -109,7 +109,7 @@ kind analog. The table gives the figures of
 | Block | Area | DRC | LVS | Row on the block alone | Worst value | Status |
 |---|---|---|---|---|---|---|
 | tia_core | 47216 um2 (240.7 um x 196.2 um) | 0 errors | match | core_phase_margin, at least 50 deg | 54.3 deg at ff_hot | met |
-| tia_bias | 5111 um2 (132.0 um x 38.7 um) | 0 errors | match | bias_sinks, at most 3 % | 0.49 % at ff_hot | met |
+| tia_bias | 5111 um2 (132.1 um x 38.7 um) | 0 errors | match | bias_sinks, at most 3 % | 0.49 % at ff_hot | met |
 | acm_out, with wire resistance | 11944 um2 (116.5 um x 102.5 um) | 0 errors | match | copy_out_drawn, within 2 % | +0.78 % at ff_hot | met |
 
 tia_core holds ota_miller with both active mirrors and both feedback OTAs,
@@ -170,8 +170,8 @@ power-down. The model bench (`model` in signoff/pelora.toml, run by
 model/fit.tcl) fits its parameters at each corner from its own transistor
 runs on the extracted core and bias block, compiles it with openvaf and runs it through
 the same decks. Its bandwidth is within 1.21 % of the transistors at every
-corner (row model_bandwidth), its integrated noise within 0.08 % and its
-clip levels within 0.1 mV. Its step runs 7 % to 9 % early, because the
+corner (row model_bandwidth), its integrated noise within 0.04 % and its
+clip levels within 0.1 mV. Its step runs 7 % to 10 % early, because the
 poles above the bandwidth are not modelled. The fitted parameters of every
 corner are listed in the datasheet.
 
