@@ -121,7 +121,8 @@ jumper. Every pin lies on the cell's edge. The second stage sits 37 um from
 the pair and returns its current on its own 5 um Metal2 strap to the VSS
 pin, while the substrate tie strips carry no current. Every via on a path
 of a stage or mirror current has at least four cuts (2 x 2, or a column of
-four on a narrow source strip), and its wires are 1 um or wider. The
+four on a narrow source strip), and its wires are 1 um or wider. acm_tail's
+drain strap keeps three cuts on each of its three strips, for 20 uA. The
 first-stage load has a dummy at each side. Each acm_amp has its pair and its
 PMOS loads in common-centroid rows with dummies, each mirror's R1 and R2
 units are interleaved in one row with a dummy at each end, and Rf is one row
