@@ -73,7 +73,7 @@ test: netlist
 	tclsh tests/model_test.tcl
 	tclsh tests/records_test.tcl
 
-# The rule script reads the core before EXTBlock is added, which neither rule
+# The rule script reads each top cell before EXTBlock is added, which neither rule
 # looks at.
 
 rules: layout

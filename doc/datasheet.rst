@@ -499,7 +499,7 @@ are placed in tia_core. The input pair and tia_fb stand at the left edge
 of the core, where INN and FB leave 2.8 um apart, and every pin of the core
 lies on its edge. The pair is an ABBA row with end dummies in one n-well
 tied to the tail, inside a p+ guard ring on a quiet VSS line. The second
-stage (M6) stands 36 um right of the pair's n-well on its own 5 um Metal2
+stage (M6) stands 37 um right of the pair's n-well on its own 5 um Metal2
 VSS strap, and every stage and mirror current path is wired 1 um wide or
 more with via arrays of 2 x 2 or larger. M3 and M4 sit between two
 dummies, and each feedback OTA has its pair and loads in common-centroid

@@ -179,7 +179,7 @@ tie 7.1 [expr {$r1_y - 4.5}] 22.0 [expr {$r1_y - 3.9}]
 # ----------------------------------------------------------------------------
 # Second stage
 # ----------------------------------------------------------------------------
-# M6 stands 36 um right of the pair's n-well, behind the guard ring. Its
+# M6 stands 37 um right of the pair's n-well, behind the guard ring. Its
 # drains meet on a 1.2 um Metal2 bus that drops to OUT through 3 x 3 cuts on
 # every via layer, and its sources return on a 5 um Metal2 strap straight to
 # the VSS pin.
