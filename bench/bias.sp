@@ -21,8 +21,9 @@ vib  ibias ibias_pin 0
 vit it 0 {vdd-0.12}
 vio io 0 {vdd-0.12}
 via ia 0 {vdd-0.5}
+vil il 0 {vdd-0.55}
 
-x1 vdd vss ibias_pin pd pdb it io ia tia_bias
+x1 vdd vss ibias_pin pd pdb it io ia il tia_bias
 
 .control
 op
@@ -31,8 +32,9 @@ let iref         = i(vib)
 let it_error_pct = 100*(-i(vit)/iref - 1)
 let io_error_pct = 100*(-i(vio)/iref - 1)
 let ia_error_pct = 100*(-i(via)/iref - 1)
+let il_error_pct = 100*(-i(vil)/iref - 1)
 
-* worst magnitude of the three
+* worst magnitude of the four
 let sink_error_pct = abs(it_error_pct)
 if abs(io_error_pct) > sink_error_pct
   let sink_error_pct = abs(io_error_pct)
@@ -40,16 +42,20 @@ end
 if abs(ia_error_pct) > sink_error_pct
   let sink_error_pct = abs(ia_error_pct)
 end
+if abs(il_error_pct) > sink_error_pct
+  let sink_error_pct = abs(il_error_pct)
+end
 
 * bottom devices and the IBIAS node
 let vds_ref = v(x1.s0)
 let vds_it  = v(x1.st)
 let vds_io  = v(x1.so)
 let vds_ia  = v(x1.sa)
+let vds_il  = v(x1.sl)
 let v_ibias = v(ibias_pin)
 
 print sink_error_pct
-print it_error_pct io_error_pct ia_error_pct
-print vds_ref vds_it vds_io vds_ia v_ibias
+print it_error_pct io_error_pct ia_error_pct il_error_pct
+print vds_ref vds_it vds_io vds_ia vds_il v_ibias
 .endc
 .end

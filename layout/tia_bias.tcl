@@ -1,5 +1,5 @@
 # ============================================================================
-# tia_bias.tcl  Bias reference, three sinks and power-down
+# tia_bias.tcl  Bias reference, four sinks and power-down
 # ============================================================================
 
 source [file join [file dirname [info script]] common.tcl]
@@ -28,13 +28,13 @@ set ibias_x   16.0
 set b_x       18.5
 set pd_x      1.25
 set vdd_x     7.5
-set right     132.0
+set right     150.0
 set top       37.0
 
-set bottom_row  {DB0 M2 M4 M6 M8 DB1}
-set cascode_row {DC0 M1 M3 M5 M7 DC1}
-set inner       {s0 st so sa}
-set sinks       {M3 IT M5 IO M7 IA}
+set bottom_row  {DB0 M2 M4 M6 M8 M14 DB1}
+set cascode_row {DC0 M1 M3 M5 M7 M13 DC1}
+set inner       {s0 st so sa sl}
+set sinks       {M3 IT M5 IO M7 IA M13 IL}
 
 set pad_x     [expr {$unit_l / 2 + 0.28}]
 set res_x     [expr {$res_left + $pad_x}]
@@ -50,7 +50,7 @@ set res_right [expr {$res_x + $pad_x}]
 # painted later would replace the tie.
 
 set row_x1 [expr {$column_x - 9.0}]
-set row_x2 [expr {$column_x + 5 * $pitch + 9.0}]
+set row_x2 [expr {$column_x + 6 * $pitch + 9.0}]
 set no_fill [list \
     [list [expr {$row_x1 - 3.0}] 0.6 $row_x2 [expr {[lindex $tie_y 2] - 0.2}]] \
     [list [expr {$res_left - 1.0}] [expr {[lindex $tie_y 2] + 0.8}] \
@@ -67,7 +67,7 @@ nofill tia_bias $no_fill
 # 2u/16u in strong inversion. The drain strip is on the left, the source on
 # the right.
 
-for {set i 0} {$i < 6} {incr i} {
+for {set i 0} {$i < 7} {incr i} {
     set name [lindex $bottom_row $i]
     set x [expr {$column_x + $i * $pitch}]
     mos $name sg13_lv_nmos $x $bottom_y 1 2 16
@@ -79,12 +79,12 @@ foreach name {DB0 DB1} {
 }
 tie_gate DB0 left
 tie_gate DB1 right
-foreach name {M2 M4 M6 M8} {
+foreach name {M2 M4 M6 M8 M14} {
     drop $name sources [expr {[lindex $tie_y 0] + 0.6}]
 }
 
 # b on the joined gate bar, over to the b column
-gates M2 M8
+gates M2 M14
 set b_gate_x [lindex $::shape(M2) 0]
 set b_y1 [gate_via M2 $b_gate_x 3]
 wire metal3 0.5 $b_x $b_y1 $b_gate_x $b_y1
@@ -96,7 +96,7 @@ vias 3 4 $b_x $b_y1
 # 2 x 10u/2u, the source strip over the bottom drain, which it reaches by a
 # Metal2 link named after the node.
 
-for {set i 0} {$i < 6} {incr i} {
+for {set i 0} {$i < 7} {incr i} {
     mos [lindex $cascode_row $i] sg13_lv_nmos $drain($i) $cascode_y 2 10 2
 }
 
@@ -106,7 +106,7 @@ foreach name {DC0 DC1} {
 tie_gate DC0 left
 tie_gate DC1 right
 
-for {set i 1} {$i <= 4} {incr i} {
+for {set i 1} {$i <= 5} {incr i} {
     set x $drain($i)
     wire metal2 0.3 $x $bottom_y $x $cascode_y
     box values [expr {$x - 0.15}]um [expr {$bottom_y + 2.0}]um [expr {$x + 0.15}]um [expr {$bottom_y + 2.3}]um
@@ -114,7 +114,7 @@ for {set i 1} {$i <= 4} {incr i} {
 }
 
 # IBIAS on the joined gate bar, over to the IBIAS column
-gates M1 M7
+gates M1 M13
 set gate_y [gate_via M1 $drain(1) 3]
 wire metal3 0.5 $ibias_x $gate_y $drain(1) $gate_y
 

@@ -17,6 +17,7 @@ C {opin.sym} -160 -340 0 0 {name=p5 lab=PDB}
 C {iopin.sym} -160 -300 0 0 {name=p6 lab=IT}
 C {iopin.sym} -160 -260 0 0 {name=p7 lab=IO}
 C {iopin.sym} -160 -220 0 0 {name=p8 lab=IA}
+C {iopin.sym} -160 -180 0 0 {name=p9 lab=IL}
 
 T {input diode, self-biased cascode} 200 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 200 -460 0 0 {name=RB[3:0] w=1u l=92.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -39,7 +40,7 @@ C {lab_pin.sym} 220 -160 0 1 {name=l10 lab=VSS}
 T {W/L = 1/8 in strong inversion keeps VGS2 near 0.37 V at ff_hot,
 so every bottom VDS clears VDSAT by 70 mV or more (32 um2)} 260 -120 0 0 0.2 0.2 {}
 
-T {sinks, one cascoded copy each} 600 -560 0 0 0.3 0.3 {}
+T {sinks IT, IO, IA and IL, one cascoded copy each} 600 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M3 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l11 lab=IT}
 C {lab_pin.sym} 580 -300 0 0 {name=l12 lab=IBIAS}
@@ -70,6 +71,17 @@ C {lab_pin.sym} 1220 -190 0 1 {name=l31 lab=sa}
 C {lab_pin.sym} 1180 -160 0 0 {name=l32 lab=b}
 C {lab_pin.sym} 1220 -130 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1220 -160 0 1 {name=l34 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=M13 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -330 0 1 {name=l51 lab=IL}
+C {lab_pin.sym} 1480 -300 0 0 {name=l52 lab=IBIAS}
+C {lab_pin.sym} 1520 -270 0 1 {name=l53 lab=sl}
+C {lab_pin.sym} 1520 -300 0 1 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -160 0 0 {name=M14 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -190 0 1 {name=l55 lab=sl}
+C {lab_pin.sym} 1480 -160 0 0 {name=l56 lab=b}
+C {lab_pin.sym} 1520 -130 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 1520 -160 0 1 {name=l58 lab=VSS}
+T {IL: reference of the ambient-light DAC} 1540 -340 0 0 0.2 0.2 {}
 T {the cascode keeps each copy at the diode's VDS, since
 the kit NMOS loses 10% per 0.25 V of drain voltage} 640 -100 0 0 0.2 0.2 {}
 

@@ -1,15 +1,17 @@
-* bias_worst_last.spice  Bias block stand-in, sinks +2 %, +1 % and -3 %
+* bias_worst_last.spice  Bias block stand-in, sinks +2 %, +1 %, -1 % and -3 %
 * ============================================================================
 
-.subckt tia_bias VDD VSS IBIAS PD PDB IT IO IA
+.subckt tia_bias VDD VSS IBIAS PD PDB IT IO IA IL
 vsense IBIAS rin  0
 rin    rin   VSS  300k
 fit    IT    VSS  vsense 1.02
 fio    IO    VSS  vsense 1.01
-fia    IA    VSS  vsense 0.97
+fia    IA    VSS  vsense 0.99
+fil    IL    VSS  vsense 0.97
 rpdb   PDB   VSS  1meg
 vs0    s0    VSS  0.31
 vst    st    VSS  0.32
 vso    so    VSS  0.33
 vsa    sa    VSS  0.34
+vsl    sl    VSS  0.35
 .ends tia_bias
