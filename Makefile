@@ -7,7 +7,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := acm_amp acm_tail acm_out ota_miller tia_fb tia_core tia_bias
+CELLS    := acm_amp acm_tail acm_out ota_miller tia_fb tia_core tia_bias alc_dac alc_cmp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := acm_amp acm_tail acm_out tia_fb tia_core tia_bias
 SIGNED   := tia_core acm_out tia_bias
@@ -17,9 +17,9 @@ PYTHON   ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout check test rules rules-test signoff release pending clean
+.PHONY: all netlist rtl layout check test rules rules-test signoff release pending clean
 
-all: netlist layout
+all: netlist rtl layout
 	@for bench in dc ac encoder; do \
 	  signoff sim signoff/pelora.toml $$bench --corner tt --samples 0 || exit 1; done
 
@@ -37,6 +37,18 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	  --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)" $<
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Search logic for d_cosim
+# ----------------------------------------------------------------------------
+# ngspice loads the compiled logic through its Icarus link, and the deck
+# names this file by its path from the project's root.
+
+rtl: build/sar/alc_sar_cosim.vvp
+
+build/sar/alc_sar_cosim.vvp: rtl/alc_sar_cosim.sv rtl/alc_sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/alc_sar_cosim.sv rtl/alc_sar.sv
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -72,6 +84,7 @@ test: netlist
 	tclsh tests/run.tcl
 	tclsh tests/model_test.tcl
 	tclsh tests/records_test.tcl
+	bash tests/sar/cases.sh
 
 # The rule script reads each top cell before EXTBlock is added, which neither rule
 # looks at.
@@ -83,12 +96,12 @@ rules: layout
 rules-test:
 	$(PYTHON) tests/layout_rules_test.py
 
-signoff: netlist layout
+signoff: netlist rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The release bars add to every check that nothing may stand open, so make
 # check asks for them only while signoff/pending is empty.
-release: netlist layout
+release: netlist rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config --release || status=1; done; exit $$status
 

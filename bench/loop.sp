@@ -1,17 +1,20 @@
 * loop.sp  Transimpedance loop gain by a Tian probe at FB
 * ============================================================================
-* The loop is opened between the core's FB and INN, which pelora_tia_open
-* keeps apart. The photodiode stays on the INN side, at IN.
+* The loop is opened between the core's FB and INN, which pelora_tia_fe
+* keeps apart. The photodiode, the DAC and the comparator stay on the INN
+* side, at IN.
 
 .param vdd=1.2
 .include ../spice/pelora_tia.spice
 .include sources.inc
+.include alc_hold.inc
 
 vpds pds 0 0
 vph  in inph 0
 iph  inph 0 dc 0
 
-xdut vdd vss ibias vref in fb out pd pelora_tia_open
+xdut vdd vss ibias vref in fb out pd alc d6 d5 d4 d3 d2 d1 d0 half strobe cmp
++    pelora_tia_fe
 
 * ----------------------------------------------------------------------------
 * Tian probe

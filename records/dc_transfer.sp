@@ -8,7 +8,10 @@
 vpds pds 0 0
 vph  in inph 0
 iph  inph 0 dc 0
-xdut vdd vss ibias vref in out pd pelora_tia
+* default mode, ALC low
+valc alcs 0 0
+ralc alcs alc 1k
+xdut vdd vss ibias vref in out pd alc pelora_tia_idle
 
 .control
 save v(out) i(vph)

@@ -8,7 +8,10 @@
 vpds pds 0 0
 vph  in inph 0
 iph  inph 0 dc 0 pulse(0 4u 1u 20n 20n 1.98u 4u)
-xdut vdd vss ibias vref in out pd pelora_tia
+* default mode, ALC low
+valc alcs 0 0
+ralc alcs alc 1k
+xdut vdd vss ibias vref in out pd alc pelora_tia_idle
 
 * input noise
 * The model's white_noise is silent in a transient, so its input noise is

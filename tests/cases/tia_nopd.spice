@@ -3,7 +3,7 @@
 * OUT follows VREF plus 100 kOhm times the input current through a pole of
 * 1 us. PD has no effect.
 
-.subckt pelora_tia VDD VSS IBIAS VREF IN OUT PD
+.subckt pelora_tia_fe VDD VSS IBIAS VREF IN FB OUT PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP
 ein    hold   VSS VREF VSS 1
 vsense hold   IN  0
 hsense level  ref vsense 100k
@@ -13,4 +13,4 @@ egate  target VSS POLY(2) awake VSS level VSS 0 0 0 0 1
 rpole  target pole 1k
 cpole  pole   VSS  1n
 eout   OUT    VSS pole VSS 1
-.ends pelora_tia
+.ends pelora_tia_fe

@@ -3,8 +3,8 @@
 * The amplifier takes its 0.3 V from an internal source rather than VREF, to
 * keep the noise of the bench's 1 kOhm reference resistor out of the figure.
 
-.subckt pelora_tia VDD VSS IBIAS VREF IN OUT PD
+.subckt pelora_tia_fe VDD VSS IBIAS VREF IN FB OUT PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP
 vhold hold VSS 0.3
 eamp  OUT  VSS hold IN 1meg
 rfb   IN   OUT 100k
-.ends pelora_tia
+.ends pelora_tia_fe

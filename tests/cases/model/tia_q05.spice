@@ -2,7 +2,7 @@
 * ============================================================================
 * Two equal real poles at 3 MHz, so the -3 dB point is 3 MHz sqrt(sqrt(2) - 1).
 
-.subckt pelora_tia VDD VSS IBIAS VREF IN OUT PD
+.subckt pelora_tia_idle VDD VSS IBIAS VREF IN OUT PD ALC
 ein    hold  VSS VREF VSS 1
 vsense hold  IN  0
 rnoise hold  IN  100k
@@ -14,4 +14,4 @@ cq     pole  VSS  53.05165p
 bout   OUT   VSS  v = min(max(v(pole, VSS), 0.05), v(VDD, VSS) - 0.1)
 rdd    VDD   VSS  10k noisy=0
 rbias  IBIAS VSS  500k noisy=0
-.ends pelora_tia
+.ends pelora_tia_idle

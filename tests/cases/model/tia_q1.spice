@@ -4,7 +4,7 @@
 * ammeter is the only noisy element, so the input noise is 4kT/100k, and the
 * supply and bias pins draw through fixed resistors.
 
-.subckt pelora_tia VDD VSS IBIAS VREF IN OUT PD
+.subckt pelora_tia_idle VDD VSS IBIAS VREF IN OUT PD ALC
 ein    hold  VSS VREF VSS 1
 vsense hold  IN  0
 rnoise hold  IN  100k
@@ -16,4 +16,4 @@ cq     pole  VSS  159.1549p
 bout   OUT   VSS  v = min(max(v(pole, VSS), 0.05), v(VDD, VSS) - 0.1)
 rdd    VDD   VSS  10k noisy=0
 rbias  IBIAS VSS  500k noisy=0
-.ends pelora_tia
+.ends pelora_tia_idle

@@ -1,7 +1,7 @@
 * tia_unclipped.spice  Front end stand-in that never clips
 * ============================================================================
 
-.subckt pelora_tia VDD VSS IBIAS VREF IN OUT PD
+.subckt pelora_tia_idle VDD VSS IBIAS VREF IN OUT PD ALC
 ein    hold  VSS VREF VSS 1
 vsense hold  IN  0
 rnoise hold  IN  100k
@@ -13,4 +13,4 @@ cq     pole  VSS  159.1549p
 eout   OUT   VSS  pole VSS 1
 rdd    VDD   VSS  10k noisy=0
 rbias  IBIAS VSS  500k noisy=0
-.ends pelora_tia
+.ends pelora_tia_idle
