@@ -86,6 +86,15 @@ The cases and their stand-ins are listed in the table below. Where a bench picks
 | `acm_loop_reversed`   | `tail_loop45`, `out_loop60` | Current injection run first: no `tail_pm_deg`, no `out_pm_deg`                |
 | `acm_loop_no_current` | `tail_loop45`, `out_loop60` | Tail current injection at zero: no `tail_pm_deg`, output loops 59.9999 deg    |
 | `acm_loop_no_voltage` | `tail_loop45`, `out_loop60` | Output voltage injections at zero: no `out_pm_deg`, tail 44.9998 deg          |
+| `alc_ideal`           | `alc_ideal`                 | 20 nA left after each search: 0.3152 LSB, 8.5 us, 100 kOhm, every code 83     |
+| `alc_worst_last`      | `alc_worst_last`            | 1 % of the ambient current left, worst at 7.9 uA: 1.2593 LSB                  |
+| `alc_worst_first`     | `alc_worst_first`           | Residual below dark, worst at 0.3 uA: 4.8 LSB                                 |
+| `alc_half_gain`       | `alc_half_gain`             | 50 kOhm: `zt_kohm` 50, `residual_lsb` 1000                                    |
+| `alc_no_done`         | `alc_no_done`               | DONE never rises: `search_us` and `residual_lsb` 1000                         |
+| `alc_noise_dac`       | `alc_noise_dac`             | 25 kOhm at IN with code 127, through the bench's VREF: 1.1622 nA              |
+| `alc_noise_open`      | `alc_noise_open`            | DAC that cancels nothing, OUT 794 mV up: `added_na` 1000                      |
+| `alc_idle`            | `alc_idle`                  | 4.012 uA with ALC low, 6.012 uA with ALC high                                 |
+| `alc_idle_dead`       | `alc_idle_dead`             | No more current with ALC high: 1000                                           |
 
 Each derived value is explained in a comment at the top of its case file.
 
