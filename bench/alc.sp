@@ -11,7 +11,10 @@
 .param vdd=1.2
 .include ../spice/pelora_tia.spice
 .include sources.inc
-.include alc_logic.inc
+
+* search logic, compiled by make rtl
+.model alc_sar_cosim d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/sar/alc_sar_cosim.vvp"]
 
 * ----------------------------------------------------------------------------
 * Pins

@@ -208,3 +208,27 @@ The redrawn tia_core failed the kit's DRC twice: a 0.005 um Metal2 sliver
 where a wire end met M3's gate pad (M2.b), and the nulling resistor's
 TopMetal1 wire 0.7 um from a Cc top plate (TM1.b, 1.64 um). The wire end was
 aligned with the pad, and the TopMetal1 wire lands on C1A's side again.
+
+21. Logic vectors listed from the wrong end
+-------------------------------------------
+
+The first d_cosim instance of the search logic listed its input vector from
+CLK to CMP and its output vector from CODE0 up. A transient of the logic
+alone, with the comparator's input held low and one START, gave no search
+and CODE0 high from the start. d_cosim hands a vector to the logic from its
+most significant bit down, so the logic took CMP as its clock, RST_N as its
+gain input and GAIN_SW as CODE0. The instance now lists both vectors from
+their MSB down, as rtl/alc_sar_cosim.sv declares them, and the same
+transient gives the trial codes and DONE in order.
+
+22. Search that settled half an LSB high
+----------------------------------------
+
+The search first set the bit under test with the half unit on, so a trial
+compared the ambient current with its code plus half an LSB. A kept code
+then lay half an LSB to one and a half LSB below the ambient current, and
+with a DNL of half an LSB the residual could reach two LSB against one. A
+trial now sets the bits below the bit under test and clears the bit itself,
+so with the half unit the DAC stands half an LSB below the trial code and
+the search ends on the nearest code. The logic's self-checking bench takes
+its expected codes as the nearest code, ties either way.
