@@ -3,8 +3,8 @@
 * INM stands at VREF and INP ramps from 5 mV below it to 5 mV above over
 * 100 strobes at 1 MHz, 0.1 mV a strobe, and the offset is INP - INM where
 * Q turns from low to high. INP then steps 2 mV below INM and 2 mV above
-* it, and the decision time is taken from that strobe's rising edge to Q at
-* VDD/2. PD holds Q low for the first 0.3 us and rises again at the end. A
+* it, and the decision time is taken from CLK to Q, both at VDD/2, on that
+* strobe. PD holds Q low for the first 0.3 us and rises again at the end. A
 * comparator whose Q is high at the first strobe, or low at the last, prints
 * 1000 for the offset.
 
@@ -61,8 +61,8 @@ while k <= 100
   let k = k + 1
 end
 let valid = (last_low ge 1)*(first_high ge 1)*(last_low lt 100)*(first_high gt 1)
-let t_high = first_high*1u
-let t_low  = last_low*1u
+let t_high = (first_high + (first_high = 0))*1u
+let t_low  = (last_low + (last_low = 0))*1u
 meas tran inp_high find v(inp) at=$&t_high > /dev/null
 meas tran inp_low  find v(inp) at=$&t_low > /dev/null
 meas tran inm_at   find v(inm) at=50u > /dev/null
@@ -72,10 +72,13 @@ let offset_mv = valid*((inp_high + inp_low)/2 - inm_at)/1m + (1 - valid)*1000
 * Decision time, 2 mV below then 2 mV above INM
 * ----------------------------------------------------------------------------
 
-meas tran q_low  find v(q) at=102.9u > /dev/null
-meas tran t_rise when v(q) = $&half_vdd rise=1 from=103u > /dev/null
-let settled     = (q_low lt half_vdd)*(t_rise gt 103u)*(t_rise lt 103.5u)
-let t_decide_ns = settled*(t_rise - 103u)/1n + (1 - settled)*1000
+let t_clock = 0
+let t_rise  = 0
+meas tran q_low   find v(q) at=102.9u > /dev/null
+meas tran t_clock when v(clk) = $&half_vdd rise=1 from=102.9u > /dev/null
+meas tran t_rise  when v(q) = $&half_vdd rise=1 from=102.9u > /dev/null
+let settled     = (q_low lt half_vdd)*(t_clock gt 0)*(t_rise gt t_clock)*(t_rise lt t_clock + 0.5u)
+let t_decide_ns = settled*(t_rise - t_clock)/1n + (1 - settled)*1000
 
 * ----------------------------------------------------------------------------
 * Supply while strobing, and powered down
