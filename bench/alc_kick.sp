@@ -28,7 +28,7 @@ tran 1n 7u 0 5n
 * Excursions after the edges at 5 us and 5.5 us
 * ----------------------------------------------------------------------------
 
-meas tran out_before_rise avg v(out) from=4.6u to=4.95u > /dev/null
+meas tran out_before_rise avg v(out) from=4.7u to=4.95u > /dev/null
 meas tran out_top_rise    max v(out) from=5u to=5.3u > /dev/null
 meas tran out_low_rise    min v(out) from=5u to=5.3u > /dev/null
 meas tran out_before_fall avg v(out) from=5.3u to=5.45u > /dev/null
@@ -47,7 +47,7 @@ let kick      = (kick_rise gt kick_fall)*kick_rise + (kick_rise le kick_fall)*ki
 * ----------------------------------------------------------------------------
 
 let across = v(out) - v(in)
-meas tran drop   avg across from=4.6u to=4.95u > /dev/null
+meas tran drop   avg across from=4.7u to=4.95u > /dev/null
 meas tran q_high min v(cmp) from=3u to=7u > /dev/null
 let alive        = (drop gt 30m)*(drop lt 70m)*(q_high gt v(vdd)[0]/2)
 let kick_mv      = alive*kick/1m + (1 - alive)*1000

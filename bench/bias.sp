@@ -21,7 +21,10 @@ vib  ibias ibias_pin 0
 vit it 0 {vdd-0.12}
 vio io 0 {vdd-0.12}
 via ia 0 {vdd-0.5}
-vil il 0 {vdd-0.55}
+* IL feeds the DAC's diode, which stands 0.70 V to 0.71 V below VDD at the
+* slow corners (0.29 V above VSS at 1.0 V and 105 C), the lowest of its
+* corners, and that drop is taken at every corner.
+vil il 0 {vdd-0.71}
 
 x1 vdd vss ibias_pin pd pdb it io ia il tia_bias
 

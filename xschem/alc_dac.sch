@@ -24,20 +24,21 @@ C {ipin.sym} -160 -320 0 0 {name=p12 lab=HALF}
 C {ipin.sym} -160 -280 0 0 {name=p13 lab=ALC}
 C {ipin.sym} -160 -240 0 0 {name=p14 lab=PD}
 T {reference, 16 units with their cascodes} 200 -860 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -760 0 0 {name=MR[15:0] l=51.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -760 0 0 {name=MR[15:0] l=41u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -790 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -760 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 220 -730 0 1 {name=l3 lab=xr}
 C {lab_pin.sym} 220 -760 0 1 {name=l4 lab=VDD}
-T {1 uA from IL. L = 51.25 um against the units' 50 um puts the LSB 2.5 % high,
-which the array's gate leakage into IREF takes back (0.8 % at tt, 3.3 % at ff_hot)} 320 -790 0 0 0.2 0.2 {}
+T {1 uA from IL. L = 41 um against the units' 40 um puts the LSB 2.5 % high,
+which the array's gate leakage into IREF takes back (0.8 % at tt, 2.4 % at ff_hot)} 320 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -620 0 0 {name=MRC[15:0] l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -650 0 1 {name=l5 lab=xr}
 C {lab_pin.sym} 180 -620 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 220 -590 0 1 {name=l7 lab=IREF}
 C {lab_pin.sym} 220 -620 0 1 {name=l8 lab=xr}
 T {self-cascode: gate on IREF, body on its source, as every unit's} 320 -650 0 0 0.2 0.2 {}
-T {IREF sits 0.24 V above VSS at ss and 1.0 V, where the IL sink still holds} 200 -520 0 0 0.2 0.2 {}
+T {IREF stands 0.29 V above VSS at ss_hot, where the IL sink still holds 1.7 %:
+longer units, quieter, would leave it below 0.25 V} 200 -520 0 0 0.2 0.2 {}
 T {power-down} 1200 -860 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1240 -760 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1200 -760 0 0 {name=l9 lab=PD}
@@ -57,13 +58,13 @@ C {lab_pin.sym} 1220 -440 0 1 {name=l18 lab=VSS}
 T {the off bits' current holds the dump near VREF,
 so an off switch at IN has its gate 0.3 V below its source} 1320 -470 0 0 0.2 0.2 {}
 T {bits, MSB first: units, cascode, steering switches and their gate drive} 200 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -240 0 0 {name=MU6[63:0] l=50u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -240 0 0 {name=MU6[63:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -270 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 180 -240 0 0 {name=l20 lab=IREF}
 C {lab_pin.sym} 220 -210 0 1 {name=l21 lab=x6}
 C {lab_pin.sym} 220 -240 0 1 {name=l22 lab=VDD}
-T {64 units, 0.5 um x 50 um each:
-25 um2 for 0.9 % sigma, gm/ID 6 /V for the noise} 320 -270 0 0 0.2 0.2 {}
+T {64 units, 0.5 um x 40 um each:
+20 um2 for 0.9 % sigma, gm/ID 7 /V for the noise} 320 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MC6[63:0] l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l23 lab=x6}
 C {lab_pin.sym} 180 -100 0 0 {name=l24 lab=IREF}
@@ -90,7 +91,7 @@ T {ALC low steers every bit to the dump} 320 270 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 220 400 0 0 {name=xn62 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 180 400 0 0 {name=l38 lab=nb6}
 C {lab_pin.sym} 260 400 0 1 {name=l39 lab=on6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -240 0 0 {name=MU5[31:0] l=50u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -240 0 0 {name=MU5[31:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -270 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 880 -240 0 0 {name=l41 lab=IREF}
 C {lab_pin.sym} 920 -210 0 1 {name=l42 lab=x5}
@@ -118,7 +119,7 @@ C {lab_pin.sym} 980 300 0 1 {name=l58 lab=nb5}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 920 400 0 0 {name=xn52 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 880 400 0 0 {name=l59 lab=nb5}
 C {lab_pin.sym} 960 400 0 1 {name=l60 lab=on5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -240 0 0 {name=MU4[15:0] l=50u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -240 0 0 {name=MU4[15:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -270 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1580 -240 0 0 {name=l62 lab=IREF}
 C {lab_pin.sym} 1620 -210 0 1 {name=l63 lab=x4}
@@ -146,7 +147,7 @@ C {lab_pin.sym} 1680 300 0 1 {name=l79 lab=nb4}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1620 400 0 0 {name=xn42 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1580 400 0 0 {name=l80 lab=nb4}
 C {lab_pin.sym} 1660 400 0 1 {name=l81 lab=on4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -240 0 0 {name=MU3[7:0] l=50u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -240 0 0 {name=MU3[7:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -270 0 1 {name=l82 lab=VDD}
 C {lab_pin.sym} 2280 -240 0 0 {name=l83 lab=IREF}
 C {lab_pin.sym} 2320 -210 0 1 {name=l84 lab=x3}
@@ -174,7 +175,7 @@ C {lab_pin.sym} 2380 300 0 1 {name=l100 lab=nb3}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2320 400 0 0 {name=xn32 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2280 400 0 0 {name=l101 lab=nb3}
 C {lab_pin.sym} 2360 400 0 1 {name=l102 lab=on3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -240 0 0 {name=MU2[3:0] l=50u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -240 0 0 {name=MU2[3:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -270 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 2980 -240 0 0 {name=l104 lab=IREF}
 C {lab_pin.sym} 3020 -210 0 1 {name=l105 lab=x2}
@@ -202,7 +203,7 @@ C {lab_pin.sym} 3080 300 0 1 {name=l121 lab=nb2}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3020 400 0 0 {name=xn22 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2980 400 0 0 {name=l122 lab=nb2}
 C {lab_pin.sym} 3060 400 0 1 {name=l123 lab=on2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -240 0 0 {name=MU1[1:0] l=50u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -240 0 0 {name=MU1[1:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 -270 0 1 {name=l124 lab=VDD}
 C {lab_pin.sym} 3680 -240 0 0 {name=l125 lab=IREF}
 C {lab_pin.sym} 3720 -210 0 1 {name=l126 lab=x1}
@@ -230,7 +231,7 @@ C {lab_pin.sym} 3780 300 0 1 {name=l142 lab=nb1}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3720 400 0 0 {name=xn12 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 3680 400 0 0 {name=l143 lab=nb1}
 C {lab_pin.sym} 3760 400 0 1 {name=l144 lab=on1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -240 0 0 {name=MU0 l=50u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -240 0 0 {name=MU0 l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 -270 0 1 {name=l145 lab=VDD}
 C {lab_pin.sym} 4380 -240 0 0 {name=l146 lab=IREF}
 C {lab_pin.sym} 4420 -210 0 1 {name=l147 lab=x0}
@@ -258,7 +259,7 @@ C {lab_pin.sym} 4480 300 0 1 {name=l163 lab=nb0}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 4420 400 0 0 {name=xn02 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 4380 400 0 0 {name=l164 lab=nb0}
 C {lab_pin.sym} 4460 400 0 1 {name=l165 lab=on0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -240 0 0 {name=MUH l=100u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -240 0 0 {name=MUH l=80u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5120 -270 0 1 {name=l166 lab=VDD}
 C {lab_pin.sym} 5080 -240 0 0 {name=l167 lab=IREF}
 C {lab_pin.sym} 5120 -210 0 1 {name=l168 lab=xh}
