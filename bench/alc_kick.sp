@@ -1,7 +1,8 @@
 * alc_kick.sp  Comparator kickback at OUT
 * ============================================================================
-* The front end with ALC high, code 0 and 0.5 uA of ambient light, so that
-* OUT stands 50 mV above IN and every decision is high. STROBE runs at
+* The front end with ALC high, code 0, HALF high as in a search (which
+* powers the comparator) and 0.5 uA of ambient light, so that OUT stands
+* 47 mV above IN and every decision is high. STROBE runs at
 * 1 MHz, and the kick is the largest excursion of OUT from its level just
 * before an edge, within 300 ns after the rising and the falling edge. A
 * front end that is not 30 mV to 70 mV above IN, or a comparator that never
@@ -17,7 +18,7 @@ vstbs stbs   0 pulse(0 {vdd} 2u 1n 1n 499n 1u)
 rstb  stbs   strobe 1k
 iamb  in     0 0.5u
 
-xdut vdd vss ibias vref in in out pd alc 0 0 0 0 0 0 0 0 strobe cmp
+xdut vdd vss ibias vref in in out pd alc 0 0 0 0 0 0 0 alc strobe cmp
 +    pelora_tia_fe
 
 .control

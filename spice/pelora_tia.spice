@@ -64,8 +64,10 @@ xcw_pdb  pdb  VSS cparasitic C=10f
 * ALC's DAC and comparator with their standard cells
 * ============================================================================
 * Every logic level reaches the DAC and the comparator from VDD through the
-* kit's cells. The comparator is powered down with the front end and while
-* ALC is low.
+* kit's cells. The comparator is powered only while a search runs, which
+* HALF marks. Powered, its input pair loads IN with a capacitance that moves
+* with OUT (at 4 uA its IN-side device goes linear and the bandwidth falls
+* from 2.98 MHz to 2.62 MHz at tt), so it is off whenever a code is held.
 
 .subckt alc_fe VDD VSS IN OUT IREF PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP
 
@@ -84,7 +86,7 @@ xbs  s      STROBE VDD VSS sg13g2_buf_1
 xba  alc_on ALC    VDD VSS sg13g2_buf_1
 xbq  CMP    q      VDD VSS sg13g2_buf_1
 xipd pd_n   PD     VDD VSS sg13g2_inv_1
-xnpd cmp_pd alc_on pd_n VDD VSS sg13g2_nand2_1
+xnpd cmp_pd h      pd_n VDD VSS sg13g2_nand2_1
 
 .ends alc_fe
 

@@ -24,14 +24,14 @@ C {ipin.sym} -160 -320 0 0 {name=p12 lab=HALF}
 C {ipin.sym} -160 -280 0 0 {name=p13 lab=ALC}
 C {ipin.sym} -160 -240 0 0 {name=p14 lab=PD}
 T {reference, 16 units with their cascodes} 200 -860 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -760 0 0 {name=MR[15:0] l=41u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -760 0 0 {name=MR l=41u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -790 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -760 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 220 -730 0 1 {name=l3 lab=xr}
 C {lab_pin.sym} 220 -760 0 1 {name=l4 lab=VDD}
-T {1 uA from IL. L = 41 um against the units' 40 um puts the LSB 2.5 % high,
+T {16 units, 1 uA from IL. L = 41 um against the units' 40 um puts the LSB 2.5 % high,
 which the array's gate leakage into IREF takes back (0.8 % at tt, 2.4 % at ff_hot)} 320 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -620 0 0 {name=MRC[15:0] l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -620 0 0 {name=MRC l=1u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -650 0 1 {name=l5 lab=xr}
 C {lab_pin.sym} 180 -620 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 220 -590 0 1 {name=l7 lab=IREF}
@@ -58,19 +58,21 @@ C {lab_pin.sym} 1220 -440 0 1 {name=l18 lab=VSS}
 T {the off bits' current holds the dump near VREF,
 so an off switch at IN has its gate 0.3 V below its source} 1320 -470 0 0 0.2 0.2 {}
 T {bits, MSB first: units, cascode, steering switches and their gate drive} 200 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -240 0 0 {name=MU6[63:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -240 0 0 {name=MU6 l=40u w=0.5u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -270 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 180 -240 0 0 {name=l20 lab=IREF}
 C {lab_pin.sym} 220 -210 0 1 {name=l21 lab=x6}
 C {lab_pin.sym} 220 -240 0 1 {name=l22 lab=VDD}
-T {64 units, 0.5 um x 40 um each:
-20 um2 for 0.9 % sigma, gm/ID 7 /V for the noise} 320 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MC6[63:0] l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {64 units, 0.5 um x 40 um each: 20 um2 for 0.9 % sigma,
+gm/ID 7 /V for the noise. The kit draws one mismatch for m units
+with the sigma of their whole area, as for a bit of separate units} 320 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MC6 l=1u w=1u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l23 lab=x6}
 C {lab_pin.sym} 180 -100 0 0 {name=l24 lab=IREF}
 C {lab_pin.sym} 220 -70 0 1 {name=l25 lab=d6}
 C {lab_pin.sym} 220 -100 0 1 {name=l26 lab=x6}
-T {unit cascode W/L = 1} 320 -130 0 0 0.2 0.2 {}
+T {unit cascode W/L = 1: a narrower one costs
+0.4 LSB of DNL and 0.1 V of compliance} 320 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 40 0 0 {name=MSI6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 10 0 1 {name=l27 lab=IN}
 C {lab_pin.sym} 180 40 0 0 {name=l28 lab=on6}
@@ -91,13 +93,13 @@ T {ALC low steers every bit to the dump} 320 270 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 220 400 0 0 {name=xn62 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 180 400 0 0 {name=l38 lab=nb6}
 C {lab_pin.sym} 260 400 0 1 {name=l39 lab=on6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -240 0 0 {name=MU5[31:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -240 0 0 {name=MU5 l=40u w=0.5u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -270 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 880 -240 0 0 {name=l41 lab=IREF}
 C {lab_pin.sym} 920 -210 0 1 {name=l42 lab=x5}
 C {lab_pin.sym} 920 -240 0 1 {name=l43 lab=VDD}
 T {32 units} 1020 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MC5[31:0] l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MC5 l=1u w=1u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 1 {name=l44 lab=x5}
 C {lab_pin.sym} 880 -100 0 0 {name=l45 lab=IREF}
 C {lab_pin.sym} 920 -70 0 1 {name=l46 lab=d5}
@@ -119,13 +121,13 @@ C {lab_pin.sym} 980 300 0 1 {name=l58 lab=nb5}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 920 400 0 0 {name=xn52 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 880 400 0 0 {name=l59 lab=nb5}
 C {lab_pin.sym} 960 400 0 1 {name=l60 lab=on5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -240 0 0 {name=MU4[15:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -240 0 0 {name=MU4 l=40u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -270 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1580 -240 0 0 {name=l62 lab=IREF}
 C {lab_pin.sym} 1620 -210 0 1 {name=l63 lab=x4}
 C {lab_pin.sym} 1620 -240 0 1 {name=l64 lab=VDD}
 T {16 units} 1720 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=MC4[15:0] l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=MC4 l=1u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=l65 lab=x4}
 C {lab_pin.sym} 1580 -100 0 0 {name=l66 lab=IREF}
 C {lab_pin.sym} 1620 -70 0 1 {name=l67 lab=d4}
@@ -147,13 +149,13 @@ C {lab_pin.sym} 1680 300 0 1 {name=l79 lab=nb4}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1620 400 0 0 {name=xn42 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1580 400 0 0 {name=l80 lab=nb4}
 C {lab_pin.sym} 1660 400 0 1 {name=l81 lab=on4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -240 0 0 {name=MU3[7:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -240 0 0 {name=MU3 l=40u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -270 0 1 {name=l82 lab=VDD}
 C {lab_pin.sym} 2280 -240 0 0 {name=l83 lab=IREF}
 C {lab_pin.sym} 2320 -210 0 1 {name=l84 lab=x3}
 C {lab_pin.sym} 2320 -240 0 1 {name=l85 lab=VDD}
 T {8 units} 2420 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=MC3[7:0] l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=MC3 l=1u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -130 0 1 {name=l86 lab=x3}
 C {lab_pin.sym} 2280 -100 0 0 {name=l87 lab=IREF}
 C {lab_pin.sym} 2320 -70 0 1 {name=l88 lab=d3}
@@ -175,13 +177,13 @@ C {lab_pin.sym} 2380 300 0 1 {name=l100 lab=nb3}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2320 400 0 0 {name=xn32 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2280 400 0 0 {name=l101 lab=nb3}
 C {lab_pin.sym} 2360 400 0 1 {name=l102 lab=on3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -240 0 0 {name=MU2[3:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -240 0 0 {name=MU2 l=40u w=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -270 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 2980 -240 0 0 {name=l104 lab=IREF}
 C {lab_pin.sym} 3020 -210 0 1 {name=l105 lab=x2}
 C {lab_pin.sym} 3020 -240 0 1 {name=l106 lab=VDD}
 T {4 units} 3120 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -100 0 0 {name=MC2[3:0] l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -100 0 0 {name=MC2 l=1u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -130 0 1 {name=l107 lab=x2}
 C {lab_pin.sym} 2980 -100 0 0 {name=l108 lab=IREF}
 C {lab_pin.sym} 3020 -70 0 1 {name=l109 lab=d2}
@@ -203,13 +205,13 @@ C {lab_pin.sym} 3080 300 0 1 {name=l121 lab=nb2}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3020 400 0 0 {name=xn22 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2980 400 0 0 {name=l122 lab=nb2}
 C {lab_pin.sym} 3060 400 0 1 {name=l123 lab=on2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -240 0 0 {name=MU1[1:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -240 0 0 {name=MU1 l=40u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 -270 0 1 {name=l124 lab=VDD}
 C {lab_pin.sym} 3680 -240 0 0 {name=l125 lab=IREF}
 C {lab_pin.sym} 3720 -210 0 1 {name=l126 lab=x1}
 C {lab_pin.sym} 3720 -240 0 1 {name=l127 lab=VDD}
 T {2 units} 3820 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -100 0 0 {name=MC1[1:0] l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -100 0 0 {name=MC1 l=1u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3720 -130 0 1 {name=l128 lab=x1}
 C {lab_pin.sym} 3680 -100 0 0 {name=l129 lab=IREF}
 C {lab_pin.sym} 3720 -70 0 1 {name=l130 lab=d1}
