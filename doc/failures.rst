@@ -232,3 +232,70 @@ trial now sets the bits below the bit under test and clears the bit itself,
 so with the half unit the DAC stands half an LSB below the trial code and
 the search ends on the nearest code. The logic's self-checking bench takes
 its expected codes as the nearest code, ties either way.
+
+23. Gate leakage that took the DAC's full scale below the ambient range
+----------------------------------------------------------------------
+
+The first DAC mirrored its 16-unit reference diode into 127.5 units of the
+same size and gave 61.95 nA a step at tt and 60.98 nA at ff_hot, a full
+scale of 7.74 uA against the 7.9 uA of the ambient row. A series source in
+the diode's branch read 0.992 uA of the 1 uA at tt and 0.977 uA at ff_hot.
+The rest is tunnelling current of the 2860 um2 of PMOS gate on the diode
+node, which the diode no longer carries, and it did not move with the
+cascode's size. The reference units are now 41 um long against the units'
+40 um, which puts the step 2.5 % high before the leakage and 0.7 % to 2 %
+high after it (63.5 nA at tt).
+
+24. DAC units too long for the IL sink at ss_hot
+------------------------------------------------
+
+Units of 0.5 um by 60 um (gm/ID near 6 /V) cut the DAC's own noise at full
+scale from 1.61 nA to 1.41 nA at tt, but the diode then stood 0.80 V below
+VDD at ss_hot, and the bias block's IL, held at 0.20 V to 0.24 V, lost 4.2 %
+against the bias bench's 3 % row. The units are 40 um long, which leaves IL
+at 0.29 V and 1.7 % at ss_hot, and the DAC's noise row stays open (item 27).
+
+25. A narrow cascode a bit
+--------------------------
+
+One cascode a bit at W/L = 1/8 of a unit's, meant to take the on bits'
+drain capacitance off IN, gave a DNL of 0.43 LSB against 0.0003 and a
+compliance of 0.44 V against 0.57 V at tt, and did not move the bandwidth
+with 7.9 uA cancelled. Each bit keeps a cascode of W/L = 1 a unit.
+
+26. Comparator that loaded IN while a code was held
+---------------------------------------------------
+
+With the comparator powered whenever ALC was high, the bandwidth with 7.9 uA
+cancelled read 3.15 MHz dark and 2.62 MHz at 4 uA (tt), against 2.98 MHz at
+both with the comparator off. At 4 uA OUT stands 0.4 V above IN, the whole
+tail current runs in the IN-side device of the preamplifier, and its load
+puts that device in the linear region, where its gate capacitance at IN is
+no longer carried by the tail node. HALF, high only during a search, now
+powers the comparator, and the bandwidth with a code held is 2.98 MHz.
+
+27. DAC noise at full scale
+---------------------------
+
+The added input noise with 7.94 uA cancelled is 1.98 nA at tt against
+1.6 nA (.noise, 1 kHz to 2 MHz, schematic DAC and comparator, extracted core
+and bias block). The DAC alone with a noiseless reference gives 1.61 nA:
+its white floor of 1.0 pA/rtHz is the units' channel noise at gm/ID near
+7 /V, and the rest is the reference and IL noise, mirrored 7.9 times and
+rolled off by the gate line's own pole near 30 kHz. Three attempts were run:
+units 60 um long (1.41 nA for the DAC alone, but item 24), 20 pF and 60 pF
+more on the gate line (1.84 nA and 1.80 nA in the front end), and the 40 um
+units as built (1.98 nA). A MOS current source needs about 0.25 V of
+headroom beyond its threshold for 0.75 pA/rtHz at 7.94 uA, and the IL sink
+leaves the diode no more than 0.71 V at 1.0 V. Source degeneration of the
+upper three bits (25 kOhm to 100 kOhm of rhigh, 0.2 V), with the lower bits
+on their own reference fed through an NMOS mirror, is the next step.
+
+28. Comparator latch that started metastable
+--------------------------------------------
+
+The comparator bench's first decision at ff_hot was wrong: the operating
+point left Q and QB both at 0.63 V, the middle of the NOR latch, and the
+first strobe resolved it the wrong way. PD now clears Q through a
+three-input NOR, so the latch leaves power-down in a known state, and the
+bench holds PD high for its first 0.3 us.
