@@ -73,14 +73,15 @@ C {lab_pin.sym} 220 -70 0 1 {name=l25 lab=d6}
 C {lab_pin.sym} 220 -100 0 1 {name=l26 lab=x6}
 T {unit cascode W/L = 1: a narrower one costs
 0.4 LSB of DNL and 0.1 V of compliance} 320 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 40 0 0 {name=MSI6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 40 0 0 {name=MSI6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 10 0 1 {name=l27 lab=IN}
 C {lab_pin.sym} 180 40 0 0 {name=l28 lab=on6}
 C {lab_pin.sym} 220 70 0 1 {name=l29 lab=d6}
 C {lab_pin.sym} 220 40 0 1 {name=l30 lab=VSS}
-T {one switch per bit at IN:
-8 drains leak pA where 127 leaked 1 nA} 320 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 180 0 0 {name=MSD6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one switch per bit at IN: 8 drains leak pA where 127 leaked 1 nA.
+Width with the bit: 4 um drops 20 mV at 4 uA at ss_cold, where
+the gate stands only 0.7 V above a 0.3 V channel} 320 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 180 0 0 {name=MSD6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 150 0 1 {name=l31 lab=d6}
 C {lab_pin.sym} 180 180 0 0 {name=l32 lab=nb6}
 C {lab_pin.sym} 220 210 0 1 {name=l33 lab=dump}
@@ -104,12 +105,12 @@ C {lab_pin.sym} 920 -130 0 1 {name=l44 lab=x5}
 C {lab_pin.sym} 880 -100 0 0 {name=l45 lab=IREF}
 C {lab_pin.sym} 920 -70 0 1 {name=l46 lab=d5}
 C {lab_pin.sym} 920 -100 0 1 {name=l47 lab=x5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 40 0 0 {name=MSI5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 40 0 0 {name=MSI5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 10 0 1 {name=l48 lab=IN}
 C {lab_pin.sym} 880 40 0 0 {name=l49 lab=on5}
 C {lab_pin.sym} 920 70 0 1 {name=l50 lab=d5}
 C {lab_pin.sym} 920 40 0 1 {name=l51 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 180 0 0 {name=MSD5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 180 0 0 {name=MSD5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 150 0 1 {name=l52 lab=d5}
 C {lab_pin.sym} 880 180 0 0 {name=l53 lab=nb5}
 C {lab_pin.sym} 920 210 0 1 {name=l54 lab=dump}
@@ -132,12 +133,12 @@ C {lab_pin.sym} 1620 -130 0 1 {name=l65 lab=x4}
 C {lab_pin.sym} 1580 -100 0 0 {name=l66 lab=IREF}
 C {lab_pin.sym} 1620 -70 0 1 {name=l67 lab=d4}
 C {lab_pin.sym} 1620 -100 0 1 {name=l68 lab=x4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 40 0 0 {name=MSI4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 40 0 0 {name=MSI4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 10 0 1 {name=l69 lab=IN}
 C {lab_pin.sym} 1580 40 0 0 {name=l70 lab=on4}
 C {lab_pin.sym} 1620 70 0 1 {name=l71 lab=d4}
 C {lab_pin.sym} 1620 40 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 180 0 0 {name=MSD4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 180 0 0 {name=MSD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 150 0 1 {name=l73 lab=d4}
 C {lab_pin.sym} 1580 180 0 0 {name=l74 lab=nb4}
 C {lab_pin.sym} 1620 210 0 1 {name=l75 lab=dump}
