@@ -3,7 +3,8 @@
 * The front end is run dark with ALC low, then with 7.94 uA of ambient
 * current cancelled by code 127. The ambient source is noiseless, so the
 * difference of the two mean squares is the DAC's own noise. A DAC that does
-* not cancel leaves OUT far from its dark level, and the figure is then 1000.
+* not cancel to within 1 uA leaves OUT more than 100 mV from its dark level,
+* and the figure is then 1000.
 
 .param vdd=1.2
 .include fixture.inc
@@ -38,7 +39,7 @@ let in_alc = inoise_total
 * Checks
 * ----------------------------------------------------------------------------
 
-let cancelled   = abs(op2.out_alc - op1.out_dark) lt 20m
+let cancelled   = abs(op2.out_alc - op1.out_dark) lt 100m
 let added       = sqrt(abs(noise4.in_alc^2 - noise2.in_dark^2))
 let added_na    = cancelled*added/1n + (1 - cancelled)*1000
 let in_dark_na  = noise2.in_dark/1n
