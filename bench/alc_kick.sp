@@ -12,6 +12,7 @@
 .include ../spice/pelora_tia.spice
 .include sources.inc
 
+vpds  pds    0 0
 valcs alcs   0 {vdd}
 ralc  alcs   alc 1k
 vstbs stbs   0 pulse(0 {vdd} 2u 1n 1n 499n 1u)
