@@ -1,12 +1,12 @@
 * alc_cmp.sp  Offset, decision time and supply of the ALC comparator
 * ============================================================================
-* INM stands at VREF and INP ramps from 5 mV below it to 5 mV above over
-* 100 strobes at 1 MHz, 0.1 mV a strobe, and the offset is INP - INM where
-* Q turns from low to high. INP then steps 2 mV below INM and 2 mV above
-* it, and the decision time is taken from CLK to Q, both at VDD/2, on that
-* strobe. PD holds Q low for the first 0.3 us and rises again at the end. A
-* comparator whose Q is high at the first strobe, or low at the last, prints
-* 1000 for the offset.
+* INM stands at VREF behind the photodiode's 2 pF, and INP, behind the 5 pF
+* load, ramps from 5 mV below it to 5 mV above over 100 strobes at 1 MHz,
+* 0.1 mV a strobe. The offset is INP - INM where Q turns from low to high.
+* INP then steps 2 mV below INM and 2 mV above it, and the decision time is
+* taken from CLK to Q, both at VDD/2, on that strobe. PD holds Q low for the
+* first 0.3 us and rises again at the end. A comparator whose Q is high at
+* the first strobe, or low at the last, prints 1000 for the offset.
 
 .param vdd=1.2
 .include ../build/xschem/alc_cmp.spice
@@ -21,9 +21,11 @@ vss   vss   0 0
 
 vinm  inms  0 0.3
 rinm  inms  inm 1k
+cinm  inm   0   2p
 vinp  inps  0 pwl(0 0.295 0.5u 0.295 100.5u 0.305 101.5u 0.305
 +                 101.51u 0.298 102.5u 0.298 102.51u 0.302)
 rinp  inps  inp 1k
+cinp  inp   0   5p
 vclks clks  0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
 rclk  clks  clks_r 1k
 xclk  clk   clks_r vdd vss sg13g2_buf_1
