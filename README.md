@@ -10,22 +10,52 @@ current with under 0.2 V across them at the bottom of the rail.
 
 ```
                      VDD
-       +--------------+------------------+
-       |              |                  |
-   tia_bias      acm_tail 1:20      acm_out 1:150
- IBIAS, PD       20 uA |            150 uA |
- IT IO IA, PDB         v                   v
-               PMOS pair -------> Miller stage ----+----> OUT, 5 pF
- VREF 0.3 V --> INP    INN                         |
-                        ^                          |
-                        +---- FB --- Rf || Cf -----+
-                        |
-                  IN, photodiode 2 pF
+       +--------------+------------------+-------------------------+
+       |              |                  |                         |
+   tia_bias      acm_tail 1:20      acm_out 1:150         alc_dac, 7 bits
+ IBIAS, PD       20 uA |            150 uA |            62.5 nA LSB, IREF = IL
+ IT IO IA IL, PDB      v                   v                       |
+               PMOS pair -------> Miller stage ----+----> OUT, 5 pF |
+ VREF 0.3 V --> INP    INN                         |               |
+                        ^                          |               |
+                        +---- FB --- Rf || Cf -----+               |
+                        |                          |               |
+                  IN, photodiode 2 pF <------------|---------------+
+                        |                          |
+                        +--> alc_cmp (INM)   (INP) +
+                               | decision
+                               v
+          CLK START RST_N ALC --> alc_sar (SystemVerilog) --> DONE, CODE[6:0]
+                                  code, half --> alc_dac
 ```
 
-The front end has no clocked or synthesised logic. PD is a static pin, and
-transistor switches inside the cells carry out power-down, so there is no
-logic testbench and no digital flow.
+The ambient-light cancellation (ALC) finds the DC photocurrent of an encoder
+at standstill, with the LED dark, and holds it as a 7-bit code of a current
+DAC that draws it from IN. A successive-approximation search in
+synthesisable SystemVerilog (rtl/alc_sar.sv) sets one bit a clock period
+from the MSB down; a clocked comparator decides at the end of each period on
+OUT against IN, the drop across the feedback network, so that the front
+end's own offset drops out; during each trial the DAC adds half an LSB, so
+the code rounds to the nearest step. The logic is the only clocked part of
+the front end, and in the benches it runs in Icarus through ngspice's
+d_cosim, with its outputs reaching the DAC and the comparator through the
+kit's standard cells at transistor level. PD is a static pin, and
+transistor switches inside the cells carry out power-down.
+
+| Pin | Direction | Function |
+|---|---|---|
+| ALC | in | high enables the cancellation; low (the default) forces the code to 0, turns the DAC's current into its dump, stops the strobe and clears DONE |
+| CLK | in | search clock, 1 MHz (0.25 to 1 MHz); a trial a period, the DAC set on its rising edge and the comparator strobed at the end of the period |
+| START | in | a pulse of 50 ns or longer, from any clock domain, starts a search; a flop set by START and cleared by its synchronised copy keeps a short pulse |
+| RST_N | in | asserts asynchronously, releases on CLK; clears the code and DONE |
+| DONE | out | high from the end of a search until the next START, RST_N or ALC low |
+| CODE6 to CODE0 | out | the held code, 62.5 nA a step into the DAC |
+
+| Mode | ALC | Behaviour |
+|---|---|---|
+| default | low | the front end as specified; the DAC's units run into their dump, the comparator is powered down, and every locked row holds with the blocks attached |
+| search | high, START pulsed with the LED dark | seven trials from the MSB, DONE within 11 periods of START, the comparator powered only while a search runs |
+| hold | high, DONE high | the DAC draws the held code's current from IN for as long as ALC stays high |
 
 ## Results
 

@@ -95,8 +95,34 @@ The cases and their stand-ins are listed in the table below. Where a bench picks
 | `alc_noise_open`      | `alc_noise_open`            | DAC that cancels nothing, OUT 794 mV up: `added_na` 1000                      |
 | `alc_idle`            | `alc_idle`                  | 4.012 uA with ALC low, 6.012 uA with ALC high                                 |
 | `alc_idle_dead`       | `alc_idle_dead`             | No more current with ALC high: 1000                                           |
+| `alc_dac_ideal`       | `alc_dac_ideal`             | Exact 62.5 nA steps: DNL and INL 0, half 31.25 nA, 0.2 nA leak, compliance 0.6 V |
+| `alc_dac_msb_low`     | `alc_dac_msb_low`           | MSB 2 % low: DNL 1.2829 and INL 0.6414 LSB at mid-scale, LSB 61.870 nA        |
+| `alc_dac_first`       | `alc_dac_first`             | Worst step at the first code: DNL and INL 0.4941 LSB                          |
+| `alc_dac_last`        | `alc_dac_last`              | Worst step at the last code: DNL and INL 0.4941 LSB                           |
+| `alc_dac_dead`        | `alc_dac_dead`              | No current at any code: DNL, INL and leak 1000                                |
+| `alc_cmp_plus`        | `alc_cmp_plus`              | Offset +1 mV: Q first high at strobe 61, 5.5 ns from CLK, 3 uA idle, 0 nA under PD |
+| `alc_cmp_minus`       | `alc_cmp_minus`             | Offset -2 mV: the sign survives                                               |
+| `alc_cmp_stuck`       | `alc_cmp_stuck`             | Q never rises: `offset_mv` and `t_decide_ns` 1000                             |
+| `alc_kick_rise`       | `alc_kick_rise`             | 2 mV after the rising edge, 0.8 mV after the falling one: 2.0 mV              |
+| `alc_kick_fall`       | `alc_kick_fall`             | The larger step after the falling edge: 2.0 mV, 0.8 mV on the rise            |
+| `alc_kick_low`        | `alc_kick_low`              | The comparator never decides high: 1000                                       |
+| `alc_kick_flat`       | `alc_kick_flat`             | OUT at IN, no current through the front end: 1000                             |
 
 Each derived value is explained in a comment at the top of its case file.
+
+
+## 4a. Search logic cases
+
+The search logic's two command benches (`bash scripts/sar.sh bench` and `bash scripts/sar.sh reset`) print `failures = N` and `unknown_outputs = N`. Their script is tested by `bash tests/sar/cases.sh` (also run by `make test`), which runs it in a fresh copy of the logic's files under build/sar/cases/ for each case and prints one line per case, PASS or MISS, with `sar cases: N passed, M missed` last. It exits non-zero on a miss.
+
+| Case                 | Copy                                                          | Known answer                            |
+|----------------------|---------------------------------------------------------------|-----------------------------------------|
+| `correct`            | the logic as it is                                            | `failures = 0`, `unknown_outputs = 0`   |
+| `wrong_sense`        | the planted fault `sar_keeps_bit_on_wrong_sense` applied      | `failures` above 0                      |
+| `done_without_reset` | `tests/cases/sar/done_without_reset.patch`: DONE's flop left out of reset | `unknown_outputs` above 0   |
+| `missing_rtl`        | rtl/alc_sar.sv removed                                        | both benches exit non-zero              |
+| `garbled_rtl`        | rtl/alc_sar.sv cut off after 2000 characters                  | the bench exits non-zero                |
+| `no_figure`          | the testbench's figure line removed                           | the bench exits non-zero                |
 
 ## 5. Listed misses
 
