@@ -299,3 +299,22 @@ point left Q and QB both at 0.63 V, the middle of the NOR latch, and the
 first strobe resolved it the wrong way. PD now clears Q through a
 three-input NOR, so the latch leaves power-down in a known state, and the
 bench holds PD high for its first 0.3 us.
+
+29. Comparator offset three times its budget
+--------------------------------------------
+
+The comparator's input offset over 40 mismatch samples at tt (`signoff sim
+signoff/pelora.toml alc_cmp --corner tt --samples 40`, schematic) has a
+sigma of 1.80 mV over the 38 samples that ran, against 0.5 mV; the other two
+stopped with a time step too small at INM when the latch fired, with steps
+of up to 20 ns. The estimate from the devices' Pelgrom figures was 0.55 mV
+for the PMOS pair, about 0.37 mV for the rhigh loads and about 0.4 mV for
+the latch referred through the preamplifier, 0.8 mV together. The measured
+sigma is more than twice that. The preamplifier's gain and the latch's own
+offset have not been measured apart yet; a preamplifier with too little
+gain would leave the StrongARM latch's offset nearly whole at the input.
+The next step measures both, and then raises the preamplifier's gain
+(longer PMOS loads in place of rhigh, or a second stage) or the pair's
+area. This is attempt 1 of the row alc_cmp_offset, which stays open with
+its figure. The bench now steps at
+most 5 ns, which runs both stopped samples.
