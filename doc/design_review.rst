@@ -100,6 +100,51 @@ each repair.
      - 100 MOhm and 0.5 pF in the fixture
      - rows supply_current and copy_tail. The supply bench prints the IBIAS
        current, 1.007 uA at tt
+   * - DR9
+     - the front end's own offset (sigma 2.0 mV at tt) and a comparator
+       against VREF push the ALC's residual past 1 LSB
+     - high
+     - the comparator decides on OUT against IN behind a PMOS
+       preamplifier, each trial adds half an LSB, and the search runs in
+       the 100 kOhm range
+     - rows alc_function_tt and alc_function, met at every corner: residual
+       0.46 LSB at tt, 0.51 at ss_hot, 0.43 at ss_cold, 0.32 at ff_cold and
+       0.31 at ff_hot (`signoff sim signoff/pelora.toml alc --corner C`,
+       ss_hot run before the DAC's switches were widened). Row
+       alc_cmp_offset open at 1.75 mV sigma over 40 samples at tt against
+       0.5 mV. alc_residual_mc (40 samples) not run yet
+   * - DR10
+     - the DAC's own noise at full scale, 2.1 nA against 1.6 nA
+     - high
+     - units 0.5 um by 40 um (gm/ID near 7 /V) with self-cascodes, the
+       gate line filtered by the units' own gate capacitance
+     - row alc_noise open after three recorded attempts: 1.93 nA at ss_hot
+       to 1.99 nA at ff_hot (`signoff sim signoff/pelora.toml alc_noise`
+       at each corner). The DAC alone gives 1.61 nA at tt
+   * - DR11
+     - a 2.2 um2 unit gives 2.1 % sigma and 0.71 LSB of DNL at 3 sigma
+     - medium
+     - 20 um2 of gate a unit (0.5 um by 40 um)
+     - rows alc_dnl and alc_inl at every corner on the nominal devices:
+       DNL at most 0.061 LSB and INL at most 0.121 LSB, both at ff_hot,
+       where gate leakage bends the code (`signoff sim
+       signoff/pelora.toml alc_dac --corner C`). The 40-sample sigma is not
+       run yet
+   * - DR12
+     - a falling-edge strobe at 2 MHz rejects the MSB at 4.05 uA
+     - medium
+     - the DAC is set on the rising edge of CLK and the comparator strobed
+       at the end of the period, at 1 MHz
+     - rows alc_function_tt and alc_function, with 4.05 uA among the
+       ambient currents: code 63 or 64 at every corner
+   * - DR13
+     - seven trials cannot end in 8 periods, and a short START can be lost
+     - medium
+     - START sets a capture flop that its synchronised copy clears, and the
+       row allows 11 periods
+     - row alc_search_time, 10.95 us at every corner; row sar_bench, whose
+       self-checking testbench sweeps one-period START pulses from a
+       1.01 MHz domain in phase, 0 failures (`bash scripts/sar.sh bench`)
    * - R2.1
      - no row holds the mirrors' accuracy at 1.0 V, and a mirror 40% low
        can pass bandwidth, zt_error and yield

@@ -239,7 +239,7 @@ C {lab_pin.sym} 4420 -270 0 1 {name=l145 lab=VDD}
 C {lab_pin.sym} 4380 -240 0 0 {name=l146 lab=IREF}
 C {lab_pin.sym} 4420 -210 0 1 {name=l147 lab=x0}
 C {lab_pin.sym} 4420 -240 0 1 {name=l148 lab=VDD}
-T {1 units} 4520 -270 0 0 0.2 0.2 {}
+T {1 unit} 4520 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -100 0 0 {name=MC0 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 -130 0 1 {name=l149 lab=x0}
 C {lab_pin.sym} 4380 -100 0 0 {name=l150 lab=IREF}

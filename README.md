@@ -220,7 +220,8 @@ build/layout and writes the GDS that signoff reads (with EXTBlock over the
 rppd bodies). `make check` builds everything, runs the own tests of the
 testbenches' measurements (`tclsh tests/run.tcl`), of the model fit
 (`tclsh tests/model_test.tcl`), of the records (`tclsh
-tests/records_test.tcl`) and of the rule measurement, runs `signoff run` on
+tests/records_test.tcl`), of the search logic's testbench script (`bash
+tests/sar/cases.sh`) and of the rule measurement, runs `signoff run` on
 each configuration in signoff/ (pelora, tia_core, tia_bias and acm_out) and
 the rule measurement on tia_core and tia_bias, and prints signoff/pending.
 The release bars (`signoff run --release`) cannot pass while
@@ -232,16 +233,16 @@ which reads:
 
 ```
 signoff/pending:
-pelora:spec:alc_function_tt  the ambient-light cancellation (current DAC, comparator and search logic) is not built yet
+pelora:spec:alc_noise        1.93 nA at ss_hot to 1.99 nA at ff_hot against 1.6 nA after three recorded attempts (design failures, item 27): the DAC's units at gm/ID near 7 /V and its mirrored reference; source-degenerated upper bits come next
 ```
 
 Outside CI, `make records` writes the long records, `make plots` the
 datasheet plots (with matplotlib from PyPI in build/venv) and
 `make crossings` the crossings report.
 
-The project needs these tools on PATH: xschem, ngspice, Magic, OpenVAF
-(openvaf), tclsh with tcllib, GNU make, patch, Python with KLayout's module
-(klayout), and `signoff`, the sign-off command of this machine. The IHP
+The project needs these tools on PATH: xschem, ngspice (with d_cosim),
+Magic, OpenVAF (openvaf), Icarus Verilog (iverilog and vvp), tclsh with
+tcllib, GNU make, patch, Python with KLayout's module (klayout), and `signoff`, the sign-off command of this machine. The IHP
 SG13G2 PDK must be in $PDK_ROOT (default /opt/pdk). Only SIGNOFF PASS, the
 last line of `signoff run`, is signed off.
 
@@ -253,12 +254,13 @@ The folders follow the flow from schematic to sign-off.
 |---|---|
 | xschem/ | leaf schematics and their symbols |
 | spice/ | pelora_tia.spice, the hand-written top |
+| rtl/ | alc_sar.sv, the ALC's search logic in SystemVerilog |
 | layout/ | Magic Tcl scripts of the drawn cells |
 | bench/ | ngspice testbenches and their shared fixtures |
 | model/ | the Verilog-A model, the model bench and its decks |
 | records/ | the long records on the model, their decks and script |
-| scripts/ | the EXTBlock step, the rule measurement, the layout pictures and the datasheet plots |
+| scripts/ | the EXTBlock step, the rule measurement, the layout pictures, the datasheet plots and the search logic's testbench script |
 | signoff/ | pelora.toml, tia_core.toml, tia_bias.toml, acm_out.toml, the locked limits and the pending list |
 | crossings/ | the crossings configuration and its report script |
-| tests/ | own tests of the measurements, their cases, and the planted faults |
+| tests/ | own tests of the measurements, their cases, the search logic's testbenches (tests/sar) and the planted faults |
 | doc/ | datasheet and its plots, records, design review, design failures, crossings |
