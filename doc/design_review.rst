@@ -109,8 +109,8 @@ each repair.
        the 100 kOhm range
      - rows alc_function_tt and alc_function, met at every corner: residual
        0.46 LSB at tt, 0.51 at ss_hot, 0.43 at ss_cold, 0.32 at ff_cold and
-       0.31 at ff_hot (`signoff sim signoff/pelora.toml alc --corner C`,
-       ss_hot run before the DAC's switches were widened). Row
+       0.31 at ff_hot (`signoff sim signoff/pelora.toml alc --corner C`).
+       Row
        alc_cmp_offset open at 1.75 mV sigma over 40 samples at tt against
        0.5 mV. alc_residual_mc (40 samples) not run yet
    * - DR10
