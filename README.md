@@ -89,14 +89,34 @@ which carries junction areas but no wire loads inside the blocks.
 | startup | at most 20 us | 1.75 us | ss_hot | met | |
 | bandwidth_0v9 (stretch) | at least 2 MHz | 3.15 MHz | tt, 0.9 V | met (stretch) | 3.14 MHz |
 | model_bandwidth | at most 10 % | 1.21 % | ss_hot | met | |
-| alc_function_tt | at most 1 LSB | | tt | not measured, open | |
-| alc_function | at most 1 LSB | | every corner | not measured, open | |
-| sar_bench | 0 failures | | | not measured, open | |
-| sar_reset | 0 unknown outputs | | | not measured, open | |
+| alc_function_tt | at most 1 LSB | 0.46 LSB | tt | met | |
+| alc_function | at most 1 LSB | 0.51 LSB | ss_hot | met | |
+| sar_bench | 0 failures | 0 | Icarus | met | |
+| sar_reset | 0 unknown outputs | 0 | Icarus | met | |
 
-The last four rows belong to the ambient-light cancellation, which is not
-built yet. They stand in signoff/pending, so the run ends in SIGNOFF OPEN
-with only these four rows open.
+The last four rows belong to the ambient-light cancellation. Its search
+runs on the extracted core and bias block with the DAC, the comparator and
+the standard cells as schematics and the logic in Icarus, and its figures
+come from `signoff sim signoff/pelora.toml alc --corner C` at each corner
+(0.46 LSB at tt, 0.43 at ss_cold, 0.51 at ss_hot, 0.32 at ff_cold and 0.31
+at ff_hot). The logic's rows come from its testbenches in Icarus alone.
+
+The ALC's own rows are listed in the table below, from single-bench runs
+(`signoff sim signoff/pelora.toml BENCH --corner C`) at each corner, the
+DAC and the comparator as schematics. Two of them stand in
+signoff/pending with their figures, so the run ends in SIGNOFF OPEN.
+
+| Row | Limit | Worst value | Where | Status |
+|---|---|---|---|---|
+| alc_search_time | at most 11 us | 10.95 us | every corner | met |
+| alc_dnl | at most 0.5 LSB | 0.061 LSB | ff_hot | met on the schematic |
+| alc_inl | at most 1 LSB | 0.121 LSB | ff_hot | met on the schematic |
+| alc_off_leak | at most 1 nA | 0.012 nA | ff_hot | met on the schematic |
+| alc_cmp_offset | sigma at most 0.5 mV | 1.75 mV | tt, 40 samples | open |
+| alc_kickback | at most 1.5 mV | 1.01 mV | ff_cold, ff_hot | met |
+| alc_noise | at most 1.6 nA | 1.99 nA | ff_hot | open |
+| alc_idle_supply | at most 10 uA | 9.15 uA | tt | met |
+| alc_zt_error, alc_bandwidth, alc_phase_margin, alc_encoder | as zt_error, bandwidth, phase_margin and function | | every corner, 7.9 uA cancelled | see the front-end run |
 
 The project's own rows hold the mirrors' copy error at 1.0 V, where the
 active mirrors matter, and its mean at every corner, so that a mirror stuck
@@ -121,10 +141,11 @@ in the same run.
 | acm_tail_inputs_swapped | acm_amp's inputs swapped in acm_tail, so the tail loop has positive feedback | copy_tail_mean |
 | cf_twice_its_units | Cf drawn at twice its unit's area, which halves the bandwidth and moves the model's f0 | bandwidth |
 | core_rail_without_ties | the second stage's substrate tie strip in the core drawn as bare Metal1, without ties | own LU.b measurement |
+| sar_keeps_bit_on_wrong_sense | the search keeps a trial's bit when the comparator says OUT is below IN | sar_bench |
 
-signoff/pending lists what is not built yet: the four rows above, the
-ALC's blocks (alc_dac, alc_cmp, alc_sar), its own rows, the bias block's
-fourth sink, the planted fault in the logic and the second gain range. The
+signoff/pending lists the two open rows of the ALC and what is not built
+yet: the drawn DAC and comparator, the logic's OpenROAD flow, the 40-sample
+runs of the search and of the DAC, and the second gain range. The
 datasheet, doc/datasheet.rst, gives every figure with its minimum, typical
 and maximum over the corners.
 
