@@ -841,7 +841,8 @@ while the model's knee is narrower, so the model reads 3.8 mV high there.
 
 `make check`, which CI runs on every change, builds the netlists and the
 layout and runs the own known-answer tests of the bench measurements, the
-model fit, the records and the layout rule script. It then runs `signoff
+model fit, the records, the search logic's testbench script and the
+layout rule script. It then runs `signoff
 run` on each configuration in signoff/ (pelora.toml, tia_core.toml,
 tia_bias.toml and acm_out.toml) and the own measurement of LU.b and the
 wide-line spacing rules on tia_core and tia_bias. The release bars
@@ -859,7 +860,7 @@ and of the three block runs of section 7 are listed in the table below.
      - Open or failed
    * - signoff/pelora.toml
      - SIGNOFF OPEN
-     - alc_function_tt, alc_function, sar_bench, sar_reset
+     - alc_noise, alc_cmp_offset
    * - signoff/tia_core.toml
      - SIGNOFF PASS
      -
@@ -870,7 +871,8 @@ and of the three block runs of section 7 are listed in the table below.
      - SIGNOFF PASS
      -
 
-signoff/pending holds the parts of the specification that are not built
+signoff/pending holds the two rows of the ambient-light cancellation that
+are not met yet and the parts of the specification that are not built
 yet, so the release bars are skipped. Its rows are listed in the table
 below.
 
@@ -879,29 +881,22 @@ below.
    :widths: 34 66
 
    * - Row
-     - Not built
-   * - pelora:spec:alc_function_tt
-     - the ambient-light cancellation (current DAC, comparator and search
-       logic) at typical
-   * - pelora:spec:alc_function
-     - the search of the ambient-light cancellation at every corner
-   * - pelora:spec:sar_bench
-     - the search logic and its self-checking bench
-   * - pelora:spec:sar_reset
-     - the search logic and its reset test in Icarus
+     - Open or not built
+   * - pelora:spec:alc_noise
+     - the DAC's added noise with 7.94 uA cancelled, 1.93 nA to 1.99 nA
+       against 1.6 nA after three recorded attempts
+   * - pelora:spec:alc_cmp_offset
+     - the comparator's offset, sigma 1.75 mV over 40 samples at tt
+       against 0.5 mV
    * - alc_dac
-     - the 7-bit current DAC into IN, its bench and its layout
+     - the DAC's layout, and the sigma of its DNL and INL over 40 samples
    * - alc_cmp
-     - the clocked comparator of OUT against IN and its layout
+     - the comparator's layout
    * - alc_sar
-     - the search logic, its link into the front end's benches and its
-       OpenROAD flow
-   * - alc_rows
-     - the project's own rows of the ambient-light cancellation
-   * - bias_il
-     - the fourth 1 uA sink IL of tia_bias, the DAC's reference
-   * - fault_logic
-     - the planted fault in the search logic
+     - the search logic's OpenROAD flow, and its synthesised netlist at
+       transistor level at ss_cold
+   * - alc_residual_mc
+     - the search's residual on 40 mismatch samples at 4.05 uA
    * - gain_range
      - the second gain range (Rf2 and Cf2 behind a T-switch at FB and INN)
        and its rows
@@ -932,6 +927,11 @@ what caught them in the runs on this design are listed in the table below.
      - the second stage's substrate tie strip drawn as bare Metal1
        without ties
      - own LU.b measurement (`make rules`)
+   * - sar_keeps_bit_on_wrong_sense
+     - pelora.toml
+     - the search keeps a trial's bit when the comparator says OUT is
+       below IN
+     - sar_bench
 
 The crossings of process, supply, temperature and passives beyond the five
 corners are recorded in crossings.rst, from `make crossings` on this design
