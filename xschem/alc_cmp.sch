@@ -50,26 +50,54 @@ C {lab_pin.sym} 1180 -760 0 0 {name=l18 lab=pb}
 C {lab_pin.sym} 1220 -730 0 1 {name=l19 lab=t}
 C {lab_pin.sym} 1220 -760 0 1 {name=l20 lab=VDD}
 T {tail, twice MB: 3.2 uA} 1320 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -620 0 0 {name=MP l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -620 0 0 {name=MP l=3u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -650 0 1 {name=l21 lab=t}
 C {lab_pin.sym} 1180 -620 0 0 {name=l22 lab=INP}
 C {lab_pin.sym} 1220 -590 0 1 {name=l23 lab=yp}
 C {lab_pin.sym} 1220 -620 0 1 {name=l24 lab=t}
-T {32 um2 each: 0.55 mV of pair offset; weak inversion, gm/ID 22 /V.
-Body on the tail, so only Cgs/2 and Cgd load IN} 1320 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -480 0 0 {name=MM l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {120 um2 each: 0.28 mV of pair offset, the largest share left.
+Body on the tail, so only Cgs/2 and Cgd load IN: 0.35 pF at tt} 1320 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -480 0 0 {name=MM l=3u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -510 0 1 {name=l25 lab=t}
 C {lab_pin.sym} 1180 -480 0 0 {name=l26 lab=INM}
 C {lab_pin.sym} 1220 -450 0 1 {name=l27 lab=ym}
 C {lab_pin.sym} 1220 -480 0 1 {name=l28 lab=t}
-C {sg13g2_pr/rhigh.sym} 1200 -340 0 0 {name=RLP w=1u l=40u model=rhigh body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 -340 0 0 {name=RLP w=2u l=80u model=rhigh body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1200 -370 0 0 {name=l29 lab=yp}
 C {lab_pin.sym} 1200 -310 0 0 {name=l30 lab=VSS}
 T {half of RB, so the outputs sit at (VDD - VSG) / 2 whatever the sheet
-resistance: 0.22 V at ss_cold, 0.47 V at ff_hot. Gain gm R near 6} 1240 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 -220 0 0 {name=RLM w=1u l=40u model=rhigh body=VSS spiceprefix=X b=3 m=1}
+resistance: 0.19 V at ss_cold, 0.33 V at ff. Gain 6.7 at tt.
+A 2 um strip halves their mismatch against a 1 um one} 1240 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 -220 0 0 {name=RLM w=2u l=80u model=rhigh body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1200 -250 0 0 {name=l31 lab=ym}
 C {lab_pin.sym} 1200 -190 0 0 {name=l32 lab=VSS}
+T {second stage} 1200 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -60 0 0 {name=MT2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -90 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 1180 -60 0 0 {name=l88 lab=pb}
+C {lab_pin.sym} 1220 -30 0 1 {name=l89 lab=t2}
+C {lab_pin.sym} 1220 -60 0 1 {name=l90 lab=VDD}
+T {second tail, as MT} 1320 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 80 0 0 {name=MP2 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 50 0 1 {name=l91 lab=t2}
+C {lab_pin.sym} 1180 80 0 0 {name=l92 lab=ym}
+C {lab_pin.sym} 1220 110 0 1 {name=l93 lab=zp}
+C {lab_pin.sym} 1220 80 0 1 {name=l94 lab=t2}
+T {32 um2 each: 0.55 mV, divided by the first stage's gain.
+Gates crossed, so zp follows yp} 1320 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 220 0 0 {name=MM2 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 190 0 1 {name=l95 lab=t2}
+C {lab_pin.sym} 1180 220 0 0 {name=l96 lab=yp}
+C {lab_pin.sym} 1220 250 0 1 {name=l97 lab=zm}
+C {lab_pin.sym} 1220 220 0 1 {name=l98 lab=t2}
+C {sg13g2_pr/rhigh.sym} 1200 360 0 0 {name=RLP2 w=1u l=40u model=rhigh body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1200 330 0 0 {name=l99 lab=zp}
+C {lab_pin.sym} 1200 390 0 0 {name=l100 lab=VSS}
+T {half of RB as RLP, gain near 4.
+Its mismatch is divided by the first stage's gain} 1240 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 480 0 0 {name=RLM2 w=1u l=40u model=rhigh body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1200 450 0 0 {name=l101 lab=zm}
+C {lab_pin.sym} 1200 510 0 0 {name=l102 lab=VSS}
 T {latch, reset while CLK is low} 2200 -860 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2240 -760 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2180 -780 0 0 {name=l33 lab=CLK}
@@ -84,13 +112,14 @@ C {lab_pin.sym} 2220 -640 0 1 {name=l39 lab=VDD}
 T {clocked tail} 2320 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -500 0 0 {name=MLA l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -530 0 1 {name=l40 lab=sa}
-C {lab_pin.sym} 2180 -500 0 0 {name=l41 lab=yp}
+C {lab_pin.sym} 2180 -500 0 0 {name=l41 lab=zp}
 C {lab_pin.sym} 2220 -470 0 1 {name=l42 lab=xa}
 C {lab_pin.sym} 2220 -500 0 1 {name=l43 lab=VDD}
-T {4 um2 input pair: 1.5 mV, a sixth of it at INP} 2320 -530 0 0 0.2 0.2 {}
+T {4 um2 input pair. The latch's own offset, about 5 mV,
+is divided by the gain of both stages, 27 at tt} 2320 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -360 0 0 {name=MLB l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -390 0 1 {name=l44 lab=sa}
-C {lab_pin.sym} 2180 -360 0 0 {name=l45 lab=ym}
+C {lab_pin.sym} 2180 -360 0 0 {name=l45 lab=zm}
 C {lab_pin.sym} 2220 -330 0 1 {name=l46 lab=xb}
 C {lab_pin.sym} 2220 -360 0 1 {name=l47 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -220 0 0 {name=MCA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
