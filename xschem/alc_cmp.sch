@@ -43,6 +43,21 @@ C {lab_pin.sym} 180 -260 0 0 {name=l14 lab=pdb}
 C {lab_pin.sym} 220 -230 0 1 {name=l15 lab=pb}
 C {lab_pin.sym} 220 -260 0 1 {name=l16 lab=VDD}
 T {and turns every source off} 320 -290 0 0 0.2 0.2 {}
+T {input switches} 700 -860 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -620 0 0 {name=SP l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -650 0 1 {name=l190 lab=INP}
+C {lab_pin.sym} 680 -620 0 0 {name=l191 lab=pdb}
+C {lab_pin.sym} 720 -590 0 1 {name=l192 lab=gp}
+C {lab_pin.sym} 720 -620 0 1 {name=l193 lab=VSS}
+T {as SM, so both inputs see the same RC} 760 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -480 0 0 {name=SM l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -510 0 1 {name=l194 lab=INM}
+C {lab_pin.sym} 680 -480 0 0 {name=l195 lab=pdb}
+C {lab_pin.sym} 720 -450 0 1 {name=l196 lab=gm}
+C {lab_pin.sym} 720 -480 0 1 {name=l197 lab=VSS}
+T {Open in power-down: the pair's gate holds a channel even with its tail off,
+and on IN it cut the bandwidth to 1.94 MHz at ss_hot. L = 0.5 um keeps an
+off switch's leakage into IN low; on, it is a few kOhm against 0.35 pF} 760 -530 0 0 0.2 0.2 {}
 T {preamplifier} 1200 -860 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -760 0 0 {name=MT l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -790 0 1 {name=l17 lab=VDD}
@@ -52,14 +67,14 @@ C {lab_pin.sym} 1220 -760 0 1 {name=l20 lab=VDD}
 T {tail, twice MB: 3.2 uA} 1320 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -620 0 0 {name=MP l=3u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -650 0 1 {name=l21 lab=t}
-C {lab_pin.sym} 1180 -620 0 0 {name=l22 lab=INP}
+C {lab_pin.sym} 1180 -620 0 0 {name=l22 lab=gp}
 C {lab_pin.sym} 1220 -590 0 1 {name=l23 lab=yp}
 C {lab_pin.sym} 1220 -620 0 1 {name=l24 lab=t}
 T {120 um2 each: 0.28 mV of pair offset, the largest share left.
-Body on the tail, so only Cgs/2 and Cgd load IN: 0.35 pF at tt} 1320 -650 0 0 0.2 0.2 {}
+Body on the tail, so only Cgs/2 and Cgd load IN: 0.35 pF at tt in a search} 1320 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -480 0 0 {name=MM l=3u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -510 0 1 {name=l25 lab=t}
-C {lab_pin.sym} 1180 -480 0 0 {name=l26 lab=INM}
+C {lab_pin.sym} 1180 -480 0 0 {name=l26 lab=gm}
 C {lab_pin.sym} 1220 -450 0 1 {name=l27 lab=ym}
 C {lab_pin.sym} 1220 -480 0 1 {name=l28 lab=t}
 C {sg13g2_pr/rhigh.sym} 1200 -340 0 0 {name=RLP w=2u l=80u model=rhigh body=VSS spiceprefix=X b=3 m=1}
