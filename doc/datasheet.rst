@@ -860,7 +860,7 @@ and of the three block runs of section 7 are listed in the table below.
      - Open or failed
    * - signoff/pelora.toml
      - SIGNOFF OPEN
-     - alc_noise, alc_cmp_offset
+     - alc_noise
    * - signoff/tia_core.toml
      - SIGNOFF PASS
      -
@@ -871,8 +871,8 @@ and of the three block runs of section 7 are listed in the table below.
      - SIGNOFF PASS
      -
 
-signoff/pending holds the two rows of the ambient-light cancellation that
-are not met yet and the parts of the specification that are not built
+signoff/pending holds the row of the ambient-light cancellation that is
+not met yet and the parts of the specification that are not built
 yet, so the release bars are skipped. Its rows are listed in the table
 below.
 
@@ -885,9 +885,6 @@ below.
    * - pelora:spec:alc_noise
      - the DAC's added noise with 7.94 uA cancelled, 1.93 nA to 1.99 nA
        against 1.6 nA after three recorded attempts
-   * - pelora:spec:alc_cmp_offset
-     - the comparator's offset, sigma 1.75 mV over 40 samples at tt
-       against 0.5 mV
    * - alc_dac
      - the DAC's layout, and the sigma of its DNL and INL over 40 samples
    * - alc_cmp

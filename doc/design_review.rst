@@ -111,8 +111,9 @@ each repair.
        0.46 LSB at tt, 0.51 at ss_hot, 0.43 at ss_cold, 0.32 at ff_cold and
        0.31 at ff_hot (`signoff sim signoff/pelora.toml alc --corner C`).
        Row
-       alc_cmp_offset open at 1.75 mV sigma over 40 samples at tt against
-       0.5 mV. alc_residual_mc (40 samples) not run yet
+       alc_cmp_offset met at 0.42 mV sigma over 40 samples at tt (`signoff
+       sim signoff/pelora.toml alc_cmp --corner tt`). alc_residual_mc
+       (40 samples) not run yet
    * - DR10
      - the DAC's own noise at full scale, 2.1 nA against 1.6 nA
      - high

@@ -303,18 +303,26 @@ bench holds PD high for its first 0.3 us.
 29. Comparator offset three times its budget
 --------------------------------------------
 
-The comparator's input offset over 40 mismatch samples at tt (`signoff sim
-signoff/pelora.toml alc_cmp --corner tt --samples 40`, schematic) has a
-sigma of 1.80 mV over the 38 samples that ran, against 0.5 mV; the other two
-stopped with a time step too small at INM when the latch fired, with steps
-of up to 20 ns. The estimate from the devices' Pelgrom figures was 0.55 mV
-for the PMOS pair, about 0.37 mV for the rhigh loads and about 0.4 mV for
-the latch referred through the preamplifier, 0.8 mV together. The measured
-sigma is more than twice that. The preamplifier's gain and the latch's own
-offset have not been measured apart yet; a preamplifier with too little
-gain would leave the StrongARM latch's offset nearly whole at the input.
-The next step measures both, and then raises the preamplifier's gain
-(longer PMOS loads in place of rhigh, or a second stage) or the pair's
-area. This is attempt 1 of the row alc_cmp_offset, which stays open with
-its figure. The bench now steps at
-most 5 ns, which runs both stopped samples.
+The comparator's input offset had a sigma of 1.75 mV over 40 mismatch
+samples at tt against 0.5 mV (`signoff sim signoff/pelora.toml alc_cmp
+--corner tt`, schematic). Hand runs with one part's mismatch turned off
+found the preamplifier's gain at 4.0, not the 6 of its note, and the latch's
+own offset near 4.9 mV, which referred 1.23 mV to the input. The
+preamplifier alone gave 0.59 mV, 0.55 mV of it from the 32 um2 pair, so
+more gain alone could not meet the row. The pair is now 120 um2 a device,
+the first-stage loads a 2 um rhigh strip, and a second PMOS stage brings
+the gain to 26.7. The sigma is 0.42 mV over 40 samples, with 6.2 uA while
+the comparator runs. Two of the first 40 samples had also stopped with a
+time step too small at INM when the latch fired, and the bench now steps at
+most 5 ns.
+
+30. Comparator pair that loaded IN in power-down
+------------------------------------------------
+
+With the 120 um2 pair wired to IN, the bandwidth at ss_hot fell from
+2.39 MHz to 1.94 MHz against 2 MHz with the comparator powered down. Its
+tail off, the pair still holds a channel under the 0.3 V gate, so its
+whole gate capacitance sat on IN in the default mode, where the old pair's
+smaller share had gone unnoticed. An NMOS switch of 1 um by 0.5 um now
+joins each input to its gate only while the comparator is powered, and the
+bandwidth at ss_hot is 2.51 MHz.

@@ -103,8 +103,8 @@ at ff_hot). The logic's rows come from its testbenches in Icarus alone.
 
 The ALC's own rows are listed in the table below, from single-bench runs
 (`signoff sim signoff/pelora.toml BENCH --corner C`) at each corner, the
-DAC and the comparator as schematics. Two of them stand in
-signoff/pending with their figures, so the run ends in SIGNOFF OPEN.
+DAC and the comparator as schematics. alc_noise stands in signoff/pending
+with its figures, so the run ends in SIGNOFF OPEN.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
@@ -112,8 +112,8 @@ signoff/pending with their figures, so the run ends in SIGNOFF OPEN.
 | alc_dnl | at most 0.5 LSB | 0.061 LSB | ff_hot | met on the schematic |
 | alc_inl | at most 1 LSB | 0.121 LSB | ff_hot | met on the schematic |
 | alc_off_leak | at most 1 nA | 0.012 nA | ff_hot | met on the schematic |
-| alc_cmp_offset | sigma at most 0.5 mV | 1.75 mV | tt, 40 samples | open |
-| alc_kickback | at most 1.5 mV | 1.01 mV | ff_cold, ff_hot | met |
+| alc_cmp_offset | sigma at most 0.5 mV | 0.42 mV | tt, 40 samples | met on the schematic |
+| alc_kickback | at most 1.5 mV | 0.46 mV | ff_hot | met |
 | alc_noise | at most 1.6 nA | 1.99 nA | ff_hot | open |
 | alc_idle_supply | at most 10 uA | 9.15 uA | tt | met |
 | alc_zt_error, alc_bandwidth, alc_phase_margin, alc_encoder | as zt_error, bandwidth, phase_margin and function | | every corner, 7.9 uA cancelled | see the front-end run |
@@ -143,8 +143,7 @@ in the same run.
 | core_rail_without_ties | the second stage's substrate tie strip in the core drawn as bare Metal1, without ties | own LU.b measurement |
 | sar_keeps_bit_on_wrong_sense | the search keeps a trial's bit when the comparator says OUT is below IN | sar_bench |
 
-signoff/pending lists the two open rows of the ALC and what is not built
-yet: the drawn DAC and comparator, the logic's OpenROAD flow, the 40-sample
+signoff/pending lists the open row of the ALC and what is not built yet: the drawn DAC and comparator, the logic's OpenROAD flow, the 40-sample
 runs of the search and of the DAC, and the second gain range. The
 datasheet, doc/datasheet.rst, gives every figure with its minimum, typical
 and maximum over the corners.
