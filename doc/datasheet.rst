@@ -935,3 +935,110 @@ corners are recorded in crossings.rst, from `make crossings` on this design
 with the drawn core and bias block extracted. Every row is met at every
 crossing, with the phase margin at 53.8 deg (ff at 1.0 V and 105 C) and the
 bias sinks within 0.60 % at worst.
+
+12. Ambient-light cancellation
+------------------------------
+
+An encoder at standstill gives a DC photocurrent that would take OUT
+toward its clip. The ambient-light cancellation (ALC) measures it with the
+LED dark and then draws it from IN through a current DAC, held as a 7-bit
+code. A held code never droops, where a held analog voltage in this kit
+would move by hundreds of volts per second at 105 C through gate and
+junction leakage.
+
+12.1 Operation
+~~~~~~~~~~~~~~
+
+A pulse on START (50 ns or longer, from any clock domain) sets a capture
+flop whose synchronised copy clears it, so a pulse shorter than a period
+is kept. Two synchroniser stages later the search sets the MSB on a rising
+edge of CLK, and the comparator decides at the end of that period whether
+OUT still stands above IN. The bit is kept if it does. Seven such trials
+take the code from the MSB down, and DONE rises 11 periods after START
+(10.95 us at 1 MHz). During each trial the DAC adds half an LSB, so the
+search ends on the code nearest the ambient current. The comparator senses
+the drop across the feedback network, OUT against IN, so the front end's
+own offset does not enter the result. DONE and CODE hold until the next
+START, RST_N or ALC low. The search runs in the 100 kOhm range.
+
+The pins of the ALC are listed in the table below. They are CMOS levels of
+VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Type
+     - Function
+   * - ALC
+     - input
+     - high enables the cancellation; low, the default, turns every DAC
+       bit into its dump, stops the strobe, and clears CODE and DONE
+   * - CLK
+     - input
+     - search clock, 1 MHz (0.25 MHz to 1 MHz)
+   * - START
+     - input
+     - a rising pulse of 50 ns or longer starts a search; a START during a
+       search restarts it
+   * - RST_N
+     - input
+     - reset, asserted asynchronously and released on CLK
+   * - DONE
+     - output
+     - high from the end of a search until the next START, RST_N or ALC
+       low
+   * - CODE6 to CODE0
+     - output
+     - the held code, 62.5 nA a step drawn from IN
+
+The modes are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - Mode
+     - Pins
+     - Behaviour
+   * - default
+     - ALC low
+     - the front end of sections 1 to 11; the DAC's units run into their
+       dump and the comparator is powered down
+   * - search
+     - ALC high, START pulsed, LED dark
+     - seven trials, the comparator powered only while the search runs
+   * - hold
+     - ALC high, DONE high
+     - the DAC draws the code's current from IN until ALC falls or a new
+       search starts
+
+12.2 Blocks
+~~~~~~~~~~~
+
+alc_dac (xschem/alc_dac.sch) is a binary-weighted PMOS current DAC of 127
+units and a half unit. A unit is 0.5 um by 40 um (20 um2 of gate, for a
+unit sigma near 0.9 % and gm/ID near 7 /V for its noise) under a
+self-cascode of W/L = 1. Each bit has one pair of steering switches, so
+only eight drains touch IN, and its off current runs into a diode-loaded
+dump near VREF, so that every unit keeps running and a bit only steers
+its current. The reference diode of 16 units is 41 um
+long against the units' 40 um, which puts the step 2.5 % high before the
+gate leakage of the 2860 um2 on its gate line takes 0.8 % (tt) to 2.4 %
+(ff_hot) back. Its 1 uA comes from the sink IL of tia_bias, drawn with the
+other three sinks. PD pulls the gate line to VDD.
+
+alc_cmp (xschem/alc_cmp.sch) is two PMOS preamplifier stages with their
+bodies on their tails, for a gain near 27, ahead of a PMOS StrongARM latch
+strobed by CLK and an SR latch that PD clears. Its input pair is 120 um2 a
+device, for an offset sigma of 0.42 mV. Each input reaches its gate through
+an NMOS switch that is open in power-down, because the pair's gate holds a
+channel even with its tail off. HALF, high only during a search, powers the
+comparator through a NAND with PD, so nothing of it loads IN while a code
+is held.
+
+alc_sar (rtl/alc_sar.sv) is synthesisable SystemVerilog. In the
+front-end testbenches it runs in Icarus through ngspice's d_cosim, and its
+outputs reach the DAC and the comparator through the kit's standard cells
+at transistor level, so the DAC sees real edges from VDD.
