@@ -140,8 +140,10 @@ also those of the testbenches in bench/.
 
 The figures of sections 4, 5, 6 and 9 come from one whole run of
 `signoff run signoff/pelora.toml -j 8` on this design, called the
-front-end run below. It ended in SIGNOFF OPEN with only the four rows of
-the ambient-light cancellation open, because that block is not built.
+front-end run below. That run was made before the ambient-light
+cancellation was built and attached, and it ended in SIGNOFF OPEN with
+only the ALC's four rows open. Section 12.3 gives the locked rows again
+from the run with the ALC's blocks attached and idle.
 Typical is the tt corner, and minimum and maximum are taken over the five
 corners of the table below. Every testbench that places the front end
 simulates tia_core and tia_bias as their extracted netlists (wiring
