@@ -58,6 +58,19 @@ C {lab_pin.sym} 720 -480 0 1 {name=l197 lab=VSS}
 T {Open in power-down: the pair's gate holds a channel even with its tail off,
 and on IN it cut the bandwidth to 1.94 MHz at ss_hot. L = 0.5 um keeps an
 off switch's leakage into IN low; on, it is a few kOhm against 0.35 pF} 760 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=CP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -370 0 1 {name=l198 lab=VDD}
+C {lab_pin.sym} 680 -340 0 0 {name=l199 lab=pdb}
+C {lab_pin.sym} 720 -310 0 1 {name=l200 lab=gp}
+C {lab_pin.sym} 720 -340 0 1 {name=l201 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -220 0 0 {name=CM l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -250 0 1 {name=l202 lab=VDD}
+C {lab_pin.sym} 680 -220 0 0 {name=l203 lab=pdb}
+C {lab_pin.sym} 720 -190 0 1 {name=l204 lab=gm}
+C {lab_pin.sym} 720 -220 0 1 {name=l205 lab=VDD}
+T {gates to VDD in power-down: left floating, they stopped the operating
+point at ss_cold, and held at VSS they drew 13 nA out of IN through SM at
+ff_hot. At VDD the switch's gate sits 0.3 V below IN and the pair is off} 760 -250 0 0 0.2 0.2 {}
 T {preamplifier} 1200 -860 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -760 0 0 {name=MT l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -790 0 1 {name=l17 lab=VDD}
