@@ -1036,7 +1036,8 @@ bodies on their tails, for a gain near 27, ahead of a PMOS StrongARM latch
 strobed by CLK and an SR latch that PD clears. Its input pair is 120 um2 a
 device, for an offset sigma of 0.42 mV. Each input reaches its gate through
 an NMOS switch that is open in power-down, because the pair's gate holds a
-channel even with its tail off. HALF, high only during a search, powers the
+channel even with its tail off, and a PMOS clamp then holds the gate at
+VDD, so the open switch draws no current from IN. HALF, high only during a search, powers the
 comparator through a NAND with PD, so nothing of it loads IN while a code
 is held.
 

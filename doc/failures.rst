@@ -326,3 +326,15 @@ whole gate capacitance sat on IN in the default mode, where the old pair's
 smaller share had gone unnoticed. An NMOS switch of 1 um by 0.5 um now
 joins each input to its gate only while the comparator is powered, and the
 bandwidth at ss_hot is 2.51 MHz.
+
+31. Comparator gates left floating in power-down
+------------------------------------------------
+
+With the input switches open, the pair's gates had no DC path, and the
+whole run of the front end at ss_cold lost its operating point (the DC
+transimpedance with 7.9 uA cancelled read 8.1 %, the encoder figure and the
+rf_kohm reference were garbage, and 13 of 40 yield samples stopped). A
+clamp to VSS fixed the operating point but drew 13 nA out of IN through the
+off switch at ff_hot, 1.2 mV at OUT. A PMOS clamp now pulls both gates to
+VDD in power-down, so the off switch's gate stands 0.3 V below IN and OUT
+at 0 uA is back at 299.12 mV at ff_hot.
