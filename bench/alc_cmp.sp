@@ -37,8 +37,10 @@ xq qload q vdd vss sg13g2_buf_1
 
 .control
 save v(q) v(clk) v(inp) v(inm) v(vdd) i(vdda)
-* A step of at most 5 ns: with 20 ns, 2 of 40 mismatch samples at tt stopped
-* with a time step too small at INM when the latch fired.
+* Trapezoidal integration with a step of at most 5 ns: under gear, 2 to 5
+* of 40 mismatch samples at tt stopped with a time step too small when the
+* latch fired, whatever the step.
+option method=trap
 tran 2n 110u 0 5n
 let half_vdd = v(vdd)[0]/2
 

@@ -1034,7 +1034,7 @@ other three sinks. PD pulls the gate line to VDD.
 alc_cmp (xschem/alc_cmp.sch) is two PMOS preamplifier stages with their
 bodies on their tails, for a gain near 27, ahead of a PMOS StrongARM latch
 strobed by CLK and an SR latch that PD clears. Its input pair is 120 um2 a
-device, for an offset sigma of 0.42 mV. Each input reaches its gate through
+device, for an offset sigma of 0.41 mV. Each input reaches its gate through
 an NMOS switch that is open in power-down, because the pair's gate holds a
 channel even with its tail off, and a PMOS clamp then holds the gate at
 VDD, so the open switch draws no current from IN. HALF, high only during a search, powers the

@@ -111,7 +111,7 @@ each repair.
        0.51 LSB at tt, 0.56 at ss_hot, 0.47 at ss_cold, 0.28 at ff_cold and
        0.24 at ff_hot (`signoff sim signoff/pelora.toml alc --corner C`).
        Row
-       alc_cmp_offset met at 0.42 mV sigma over 40 samples at tt (`signoff
+       alc_cmp_offset met at 0.41 mV sigma over 40 samples at tt (`signoff
        sim signoff/pelora.toml alc_cmp --corner tt`). alc_residual_mc
        (40 samples) not run yet
    * - DR10

@@ -311,10 +311,10 @@ own offset near 4.9 mV, which referred 1.23 mV to the input. The
 preamplifier alone gave 0.59 mV, 0.55 mV of it from the 32 um2 pair, so
 more gain alone could not meet the row. The pair is now 120 um2 a device,
 the first-stage loads a 2 um rhigh strip, and a second PMOS stage brings
-the gain to 26.7. The sigma is 0.42 mV over 40 samples, with 6.2 uA while
-the comparator runs. Two of the first 40 samples had also stopped with a
-time step too small at INM when the latch fired, and the bench now steps at
-most 5 ns.
+the gain to 26.7. The sigma is 0.41 mV over 40 samples, with 6.2 uA while
+the comparator runs. Two to five of 40 samples also stopped with a time step
+too small when the latch fired, under gear integration and whatever the
+step, and the bench now integrates by the trapezoidal rule.
 
 30. Comparator pair that loaded IN in power-down
 ------------------------------------------------

@@ -113,7 +113,7 @@ with its figures, so the run ends in SIGNOFF OPEN.
 | alc_dnl | at most 0.5 LSB | 0.061 LSB | ff_hot | met on the schematic |
 | alc_inl | at most 1 LSB | 0.121 LSB | ff_hot | met on the schematic |
 | alc_off_leak | at most 1 nA | 0.012 nA | ff_hot | met on the schematic |
-| alc_cmp_offset | sigma at most 0.5 mV | 0.42 mV | tt, 40 samples | met on the schematic |
+| alc_cmp_offset | sigma at most 0.5 mV | 0.41 mV | tt, 40 samples | met on the schematic |
 | alc_kickback | at most 1.5 mV | 0.46 mV | ff_hot | met |
 | alc_noise | at most 1.6 nA | 1.99 nA | ff_hot | open |
 | alc_idle_supply | at most 10 uA | 9.15 uA | tt | met |
