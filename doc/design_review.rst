@@ -108,8 +108,8 @@ each repair.
        preamplifier, each trial adds half an LSB, and the search runs in
        the 100 kOhm range
      - rows alc_function_tt and alc_function, met at every corner: residual
-       0.51 LSB at tt, 0.56 at ss_hot, 0.47 at ss_cold, 0.28 at ff_cold and
-       0.24 at ff_hot (`signoff sim signoff/pelora.toml alc --corner C`).
+       0.44 LSB at tt, 0.47 at ss_hot, 0.42 at ss_cold, 0.33 at ff_cold and
+       0.34 at ff_hot (`signoff sim signoff/pelora.toml alc --corner C`).
        Row
        alc_cmp_offset met at 0.41 mV sigma over 40 samples at tt (`signoff
        sim signoff/pelora.toml alc_cmp --corner tt`). alc_residual_mc

@@ -89,8 +89,8 @@ which carries junction areas but no wire loads inside the blocks.
 | startup | at most 20 us | 1.75 us | ss_hot | met | |
 | bandwidth_0v9 (stretch) | at least 2 MHz | 3.15 MHz | tt, 0.9 V | met (stretch) | 3.14 MHz |
 | model_bandwidth | at most 10 % | 1.21 % | ss_hot | met | |
-| alc_function_tt | at most 1 LSB | 0.51 LSB | tt | met on the schematic | |
-| alc_function | at most 1 LSB | 0.56 LSB | ss_hot | met on the schematic | |
+| alc_function_tt | at most 1 LSB | 0.44 LSB | tt | met on the schematic | |
+| alc_function | at most 1 LSB | 0.47 LSB | ss_hot | met on the schematic | |
 | sar_bench | 0 failures | 0 | Icarus | met | |
 | sar_reset | 0 unknown outputs | 0 | Icarus | met | |
 
@@ -98,7 +98,7 @@ The last four rows belong to the ambient-light cancellation. Its search
 runs on the extracted core and bias block with the DAC, the comparator and
 the standard cells as schematics and the logic in Icarus, and its figures
 come from `signoff sim signoff/pelora.toml alc --corner C` at each corner
-(0.51 LSB at tt, 0.47 at ss_cold, 0.56 at ss_hot, 0.28 at ff_cold and 0.24
+(0.44 LSB at tt, 0.42 at ss_cold, 0.47 at ss_hot, 0.33 at ff_cold and 0.34
 at ff_hot). signoff calls these rows met on the schematic, because the DAC,
 the comparator and the standard cells are not drawn. The logic's rows come from its testbenches in Icarus alone.
 
