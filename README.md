@@ -60,64 +60,65 @@ transistor switches inside the cells carry out power-down.
 ## Results
 
 The table gives the specification's rows as they stand, from
-`signoff run signoff/pelora.toml`. Every bench that places the front end
-simulates the drawn core tia_core and the drawn bias block tia_bias as
-their extracted netlists (capacitance only), and signoff reports each of
-those rows as met. The copy and mirror-loop benches place acm_tail and
-acm_out alone as schematics, and signoff reports their rows as met on the
-schematic. The Status column gives signoff's own words. The worst value over
-the corners and samples that each row names is given. Beside each row that
-the specification judges on the extracted layout, the schematic column
-gives the same row with every block as its schematic
+`signoff run signoff/pelora.toml` in CI's run of `make check`. Every bench
+that places the front end simulates the drawn core tia_core and the drawn
+bias block tia_bias as their extracted netlists (capacitance only), with
+the ALC's DAC, comparator and standard cells attached as schematics, since
+they are not drawn yet. signoff therefore reports those rows as met on the
+schematic. The copy and mirror-loop benches place acm_tail and acm_out
+alone as schematics. The Status column gives signoff's own words. The worst
+value over the corners and samples that each row names is given. The
+schematic column gives the same row with every block as its schematic
 (`signoff sim signoff/pelora.toml dc ac loop noise --schematic --samples 0`),
-which carries junction areas but no wire loads inside the blocks.
+from a run made before the ALC was attached, which carries junction areas
+but no wire loads inside the blocks.
 
 | Row | Limit | Worst value | Where | Status | Schematic |
 |---|---|---|---|---|---|
-| zt_error | at most 0.5 % | 0.31 % | ff_hot | met | 0.31 % |
-| bandwidth | at least 2 MHz | 2.51 MHz | ss_hot | met | 2.50 MHz |
-| phase_margin | at least 50 deg | 54.3 deg | ff_hot | met | 54.8 deg |
-| noise | at most 1.5 nA | 1.02 nA | ff_hot | met | 1.02 nA |
-| supply_current | at most 400 uA | 261 uA | tt | met | |
+| zt_error | at most 0.5 % | 0.31 % | ff_hot | met on the schematic | 0.31 % |
+| bandwidth | at least 2 MHz | 2.51 MHz | ss_hot | met on the schematic | 2.50 MHz |
+| phase_margin | at least 50 deg | 54.2 deg | ff_hot | met on the schematic | 54.8 deg |
+| noise | at most 1.5 nA | 1.02 nA | ff_hot | met on the schematic | 1.02 nA |
+| supply_current | at most 400 uA | 270 uA | tt | met on the schematic | |
 | copy_tail | sigma at most 3 % | 2.19 % | tt, 40 samples | met on the schematic | |
 | copy_out | sigma at most 3 % | 1.68 % | tt, 40 samples | met on the schematic | |
 | tail_loop | at least 45 deg | 61.0 deg | ff_cold | met on the schematic | |
 | out_loop | at least 45 deg | 62.9 deg | ff_cold | met on the schematic | |
-| yield_ss_cold | at least 39 of 40 | 40 of 40 | ss_cold, 40 samples | met | |
-| function_tt | at most 1 % | 0.17 % | tt | met | |
-| function | at most 1 % | 0.27 % | ff_hot | met | |
-| startup | at most 20 us | 1.75 us | ss_hot | met | |
-| bandwidth_0v9 (stretch) | at least 2 MHz | 3.15 MHz | tt, 0.9 V | met (stretch) | 3.14 MHz |
-| model_bandwidth | at most 10 % | 1.21 % | ss_hot | met | |
+| yield_ss_cold | at least 39 of 40 | 40 of 40 | ss_cold, 40 samples | met on the schematic | |
+| function_tt | at most 1 % | 0.17 % | tt | met on the schematic | |
+| function | at most 1 % | 0.27 % | ff_hot | met on the schematic | |
+| startup | at most 20 us | 1.82 us | ss_hot | met on the schematic | |
+| bandwidth_0v9 (stretch) | at least 2 MHz | 3.15 MHz | tt, 0.9 V | met on the schematic (stretch) | 3.14 MHz |
+| model_bandwidth | at most 10 % | 1.21 % | ss_hot | met on the schematic | |
 | alc_function_tt | at most 1 LSB | 0.44 LSB | tt | met on the schematic | |
 | alc_function | at most 1 LSB | 0.47 LSB | ss_hot | met on the schematic | |
 | sar_bench | 0 failures | 0 | Icarus | met | |
 | sar_reset | 0 unknown outputs | 0 | Icarus | met | |
 
 The last four rows belong to the ambient-light cancellation. Its search
-runs on the extracted core and bias block with the DAC, the comparator and
-the standard cells as schematics and the logic in Icarus, and its figures
-come from `signoff sim signoff/pelora.toml alc --corner C` at each corner
-(0.44 LSB at tt, 0.42 at ss_cold, 0.47 at ss_hot, 0.33 at ff_cold and 0.34
-at ff_hot). signoff calls these rows met on the schematic, because the DAC,
-the comparator and the standard cells are not drawn. The logic's rows come from its testbenches in Icarus alone.
+runs the logic in Icarus, and the residual is 0.44 LSB at tt, 0.42 at
+ss_cold, 0.47 at ss_hot, 0.33 at ff_cold and 0.34 at ff_hot. The supply
+current includes the 9.15 uA that the idle ALC draws. The logic's rows come
+from its testbenches in Icarus alone.
 
-The ALC's own rows are listed in the table below, from single-bench runs
-(`signoff sim signoff/pelora.toml BENCH --corner C`) at each corner, the
-DAC and the comparator as schematics. alc_noise stands in signoff/pending
-with its figures, so the run ends in SIGNOFF OPEN.
+The ALC's own rows are listed in the table below, from the same run.
+alc_noise stands in signoff/pending with its figures, so the run ends in
+SIGNOFF OPEN with only that row open.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| alc_search_time | at most 11 us | 10.95 us | every corner | met |
+| alc_search_time | at most 11 us | 10.95 us | ss_cold | met on the schematic |
 | alc_dnl | at most 0.5 LSB | 0.061 LSB | ff_hot | met on the schematic |
 | alc_inl | at most 1 LSB | 0.121 LSB | ff_hot | met on the schematic |
 | alc_off_leak | at most 1 nA | 0.012 nA | ff_hot | met on the schematic |
 | alc_cmp_offset | sigma at most 0.5 mV | 0.41 mV | tt, 40 samples | met on the schematic |
-| alc_kickback | at most 1.5 mV | 0.46 mV | ff_hot | met |
-| alc_noise | at most 1.6 nA | 1.99 nA | ff_hot | open |
-| alc_idle_supply | at most 10 uA | 9.15 uA | tt | met |
-| alc_zt_error, alc_bandwidth, alc_phase_margin, alc_encoder | as zt_error, bandwidth, phase_margin and function | | every corner, 7.9 uA cancelled | see the front-end run |
+| alc_kickback | at most 1.5 mV | 0.46 mV | ff_hot | met on the schematic |
+| alc_zt_error | at most 0.5 %, 7.9 uA cancelled | 0.31 % | ff_hot | met on the schematic |
+| alc_bandwidth | at least 2 MHz, 7.9 uA cancelled | 2.51 MHz | ss_hot | met on the schematic |
+| alc_phase_margin | at least 50 deg, 7.9 uA cancelled | 53.9 deg | ff_hot | met on the schematic |
+| alc_encoder | at most 1 %, 7.9 uA cancelled | 0.27 % | ff_hot | met on the schematic |
+| alc_noise | at most 1.6 nA | 1.98 nA | ff_hot | missed on the schematic, open |
+| alc_idle_supply | at most 10 uA | 9.15 uA | tt | met on the schematic |
 
 The project's own rows hold the mirrors' copy error at 1.0 V, where the
 active mirrors matter, and its mean at every corner, so that a mirror stuck
@@ -160,7 +161,7 @@ kind analog. The table gives the figures of
 | Block | Area | DRC | LVS | Row on the block alone | Worst value | Status |
 |---|---|---|---|---|---|---|
 | tia_core | 47216 um2 (240.7 um x 196.2 um) | 0 errors | match | core_phase_margin, at least 50 deg | 54.3 deg at ff_hot | met |
-| tia_bias | 5111 um2 (132.1 um x 38.7 um) | 0 errors | match | bias_sinks, at most 3 % | 0.49 % at ff_hot | met |
+| tia_bias | 5807 um2 (150.1 um x 38.7 um) | 0 errors | match | bias_sinks, at most 3 % | 1.60 % at ss_hot (IL) | met |
 | acm_out, with wire resistance | 11944 um2 (116.5 um x 102.5 um) | 0 errors | match | copy_out_drawn, within 2 % | +0.78 % at ff_hot | met |
 
 tia_core holds ota_miller with both active mirrors and both feedback OTAs,
@@ -184,8 +185,9 @@ pass-gate capacitors sit over field with their bottom plates on OUT and VDD.
 
 ![tia_core](doc/tia_core.png)
 
-tia_bias holds the reference and its three sinks in two matched rows (the
-bottom devices, and the cascodes above them) with dummies at both ends, and
+tia_bias holds the reference and its four sinks (IT, IO, IA and IL, the
+DAC's reference) in two matched rows (the bottom devices, and the cascodes
+above them) with dummies at both ends, and
 its resistor row with end dummies inside a substrate ring.
 
 ![tia_bias](doc/tia_bias.png)
