@@ -1045,3 +1045,182 @@ alc_sar (rtl/alc_sar.sv) is synthesisable SystemVerilog. In the
 front-end testbenches it runs in Icarus through ngspice's d_cosim, and its
 outputs reach the DAC and the comparator through the kit's standard cells
 at transistor level, so the DAC sees real edges from VDD.
+
+12.3 Characteristics
+~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from `signoff run signoff/pelora.toml` in CI's run
+of `make check` on this design, with tia_core and tia_bias extracted and
+the DAC, the comparator and the standard cells as schematics, since they
+are not drawn yet. The search and the signal rows run the whole front end.
+The DAC's bench holds IN at VREF and drives every code, and the
+comparator's bench feeds it from 1 kOhm sources behind 2 pF and 5 pF.
+Typical is tt, and minimum and maximum are taken over the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Bench
+   * - residual after a search, ambient 0.3 to 7.9 uA
+     -
+     - 0.44
+     - 0.47
+     - at most 1
+     - LSB
+     - alc
+   * - START to DONE at 1 MHz
+     - 10.95
+     - 10.95
+     - 10.95
+     - at most 11
+     - us
+     - alc
+   * - code found at 7.9 uA
+     - 123
+     - 123
+     - 126
+     -
+     -
+     - alc
+   * - DAC step (LSB)
+     - 62.6
+     - 63.5
+     - 63.9
+     -
+     - nA
+     - alc_dac
+   * - DAC full scale, code 127
+     - 7.95
+     - 8.07
+     - 8.11
+     - at least 7.9
+     - uA
+     - alc_dac
+   * - DNL
+     -
+     - 0.0001
+     - 0.061
+     - at most 0.5
+     - LSB
+     - alc_dac
+   * - INL, end-point line
+     -
+     - 0.0001
+     - 0.121
+     - at most 1
+     - LSB
+     - alc_dac
+   * - leakage into IN with ALC low
+     -
+     - 0.0001
+     - 0.012
+     - at most 1
+     - nA
+     - alc_dac
+   * - highest IN at which the DAC holds its current
+     - 0.41
+     - 0.675
+     - 0.80
+     -
+     - V
+     - alc_dac
+   * - comparator offset, sigma of 40 samples at tt
+     -
+     - 0.41
+     -
+     - at most 0.5
+     - mV
+     - alc_cmp
+   * - kickback at OUT when the comparator decides
+     - 0.12
+     - 0.27
+     - 0.46
+     - at most 1.5
+     - mV
+     - alc_kick
+   * - added input noise, 7.94 uA cancelled, 1 kHz to 2 MHz
+     - 1.93
+     - 1.97
+     - 1.98
+     - at most 1.6
+     - nA
+     - alc_noise
+   * - supply with ALC low, at tt
+     -
+     - 9.15
+     -
+     - at most 10
+     - uA
+     - alc_idle
+   * - supply during a search, at tt
+     -
+     - 15.3
+     -
+     -
+     - uA
+     - alc_idle
+
+The added noise misses its limit at every corner and stands in
+signoff/pending. The units run near 7 /V of gm/ID, and the reference and IL
+noise are mirrored into them; source-degenerated upper bits are the next
+step. The step is 1.6 % high at tt by design, so that gate leakage on the
+DAC's gate line cannot take the full scale below 7.9 uA (it is 7.95 uA at
+ff_hot). The DAC holds its current up to 0.41 V of IN at ss_cold, below the
+0.57 V that the plan's compliance budget asks for, so a trial that drives
+IN higher than that in an overload draws less than its code; the search
+still ends within its residual at every corner.
+
+12.4 Default and hold modes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked rows of the front end hold with the ALC's blocks attached and
+idle, and again with 7.9 uA of ambient current cancelled by code 126 held,
+as the table below gives from the same run. Each figure is the worst over
+the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Row
+     - ALC idle
+     - 7.9 uA cancelled
+     - Limit
+     - Corner of the worst
+   * - DC transimpedance error, 0 to 4 uA
+     - 0.31 %
+     - 0.31 %
+     - at most 0.5 %
+     - ff_hot
+   * - -3 dB bandwidth
+     - 2.51 MHz
+     - 2.51 MHz
+     - at least 2 MHz
+     - ss_hot
+   * - phase margin
+     - 54.2 deg
+     - 53.9 deg
+     - at least 50 deg
+     - ff_hot
+   * - settled step of the encoder pattern
+     - 0.27 %
+     - 0.27 %
+     - at most 1 %
+     - ff_hot
+   * - input noise, 1 kHz to 2 MHz
+     - 1.02 nA
+     -
+     - at most 1.5 nA
+     - ff_hot
+   * - supply current at tt
+     - 270 uA
+     -
+     - at most 400 uA
+     - tt
