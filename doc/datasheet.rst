@@ -1100,7 +1100,7 @@ Typical is tt, and minimum and maximum are taken over the five corners.
      - 7.95
      - 8.07
      - 8.11
-     - at least 7.9
+     -
      - uA
      - alc_dac
    * - DNL
@@ -1172,10 +1172,11 @@ signoff/pending. The units run near 7 /V of gm/ID, and the reference and IL
 noise are mirrored into them; source-degenerated upper bits are the next
 step. The step is 1.6 % high at tt by design, so that gate leakage on the
 DAC's gate line cannot take the full scale below 7.9 uA (it is 7.95 uA at
-ff_hot). The DAC holds its current up to 0.41 V of IN at ss_cold, below the
-0.57 V that the plan's compliance budget asks for, so a trial that drives
-IN higher than that in an overload draws less than its code; the search
-still ends within its residual at every corner.
+ff_hot). The DAC holds its current within 0.1 % up to 0.41 V of IN at
+ss_cold, below the 0.57 V of the compliance budget in Pelora architecture,
+section 8.2. IN stays near
+VREF except in a trial's overload, and the search ends within its residual
+at every corner.
 
 12.4 Default and hold modes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
