@@ -1174,9 +1174,8 @@ step. The step is 1.6 % high at tt by design, so that gate leakage on the
 DAC's gate line cannot take the full scale below 7.9 uA (it is 7.95 uA at
 ff_hot). The DAC holds its current within 0.1 % up to 0.41 V of IN at
 ss_cold, below the 0.57 V of the compliance budget in Pelora architecture,
-section 8.2. IN stays near
-VREF except in a trial's overload, and the search ends within its residual
-at every corner.
+section 8.2. IN stays near VREF except in a trial's overload, and the
+search ends within its residual at every corner.
 
 12.4 Default and hold modes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
