@@ -885,7 +885,7 @@ below.
    * - Row
      - Open or not built
    * - pelora:spec:alc_noise
-     - the DAC's added noise with 7.94 uA cancelled, 1.93 nA to 1.99 nA
+     - the DAC's added noise with 7.94 uA cancelled, 1.93 nA to 1.98 nA
        against 1.6 nA after three recorded attempts
    * - alc_dac
      - the DAC's layout, and the sigma of its DNL and INL over 40 samples

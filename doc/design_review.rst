@@ -120,7 +120,7 @@ each repair.
      - units 0.5 um by 40 um (gm/ID near 7 /V) with self-cascodes, the
        gate line filtered by the units' own gate capacitance
      - row alc_noise open after three recorded attempts: 1.93 nA at ss_hot
-       to 1.99 nA at ff_hot (`signoff sim signoff/pelora.toml alc_noise`
+       to 1.98 nA at ff_hot (`signoff sim signoff/pelora.toml alc_noise`
        at each corner). The DAC alone gives 1.61 nA at tt
    * - DR11
      - a 2.2 um2 unit gives 2.1 % sigma and 0.71 LSB of DNL at 3 sigma

@@ -256,7 +256,7 @@ which reads:
 
 ```
 signoff/pending:
-pelora:spec:alc_noise        1.93 nA at ss_hot to 1.99 nA at ff_hot against 1.6 nA after three recorded attempts (design failures, item 27): the DAC's units at gm/ID near 7 /V and its mirrored reference; source-degenerated upper bits come next
+pelora:spec:alc_noise        1.93 nA at ss_hot to 1.98 nA at ff_hot against 1.6 nA after three recorded attempts (design failures, item 27): the DAC's units at gm/ID near 7 /V and its mirrored reference; source-degenerated upper bits come next
 ```
 
 Outside CI, `make records` writes the long records, `make plots` the
