@@ -104,16 +104,15 @@ each repair.
      - the front end's own offset (sigma 2.0 mV at tt) and a comparator
        against VREF push the ALC's residual past 1 LSB
      - high
-     - the comparator decides on OUT against IN behind a PMOS
+     - the comparator decides on OUT against IN behind a two-stage PMOS
        preamplifier, each trial adds half an LSB, and the search runs in
        the 100 kOhm range
      - rows alc_function_tt and alc_function, met at every corner: residual
        0.44 LSB at tt, 0.47 at ss_hot, 0.42 at ss_cold, 0.33 at ff_cold and
        0.34 at ff_hot (`signoff sim signoff/pelora.toml alc --corner C`).
-       Row
-       alc_cmp_offset met at 0.41 mV sigma over 40 samples at tt (`signoff
-       sim signoff/pelora.toml alc_cmp --corner tt`). alc_residual_mc
-       (40 samples) not run yet
+       Row alc_cmp_offset met at 0.41 mV sigma over 40 samples at tt
+       (`signoff sim signoff/pelora.toml alc_cmp --corner tt`).
+       alc_residual_mc (40 samples) not run yet
    * - DR10
      - the DAC's own noise at full scale, 2.1 nA against 1.6 nA
      - high
