@@ -66,8 +66,10 @@ bias block tia_bias as their extracted netlists (capacitance only), with
 the ALC's DAC, comparator and standard cells attached as schematics, since
 they are not drawn yet. signoff therefore reports those rows as met on the
 schematic. The copy and mirror-loop benches place acm_tail and acm_out
-alone as schematics. The Status column gives signoff's own words. The worst
-value over the corners and samples that each row names is given. The
+alone as schematics. model_bandwidth compares the Verilog-A model with its
+own runs of those transistors. The Status column gives signoff's own
+words. The worst value over the corners and samples that each row names is
+given. The
 schematic column gives the same row with every block as its schematic
 (`signoff sim signoff/pelora.toml dc ac loop noise --schematic --samples 0`),
 from a run made before the ALC was attached, which carries junction areas
