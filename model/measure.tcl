@@ -136,6 +136,47 @@ proc fit_poles {frequencies magnitudes f3} {
     return [list [expr {$f3 / pow($b, 0.25)}] [expr {1 / sqrt($inverse_q2)}]]
 }
 
+# Low-frequency group delay: the least-squares slope of -phase against w,
+# through the origin, up to fmax
+proc group_delay {rows fmax} {
+    lassign {0 0 0} sum_xy sum_xx points
+    foreach row $rows {
+        lassign $row f real imaginary
+        if {$f > $fmax} { continue }
+        if {$real <= 0} { error "the response is not in phase at $f Hz" }
+        set w [expr {2 * acos(-1) * $f}]
+        set phase [expr {atan2($imaginary, $real)}]
+        set sum_xy [expr {$sum_xy - $phase * $w}]
+        set sum_xx [expr {$sum_xx + $w * $w}]
+        incr points
+    }
+    if {$points < 3} { error "too few points below $fmax Hz" }
+    return [expr {$sum_xy / $sum_xx}]
+}
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+# Slope b of density^2 = a + b f^2 over fmin to fmax, by least squares, from
+# rows of frequency and density
+proc density_slope {rows fmin fmax} {
+    lassign {0 0 0 0 0} n sx sy sxx sxy
+    foreach row $rows {
+        lassign $row f density
+        if {$f < $fmin || $f > $fmax} { continue }
+        set x [expr {double($f) * $f}]
+        set y [expr {double($density) * $density}]
+        incr n
+        set sx  [expr {$sx + $x}]
+        set sy  [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    if {$n < 3} { error "too few noise points from $fmin to $fmax Hz" }
+    return [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+}
+
 # ----------------------------------------------------------------------------
 # DC transfer
 # ----------------------------------------------------------------------------
@@ -152,6 +193,38 @@ proc clip_levels {currents outs zt} {
     if {$top > 0.1 * $zt} { error "OUT never stops rising" }
     if {$bottom > 0.1 * $zt} { error "OUT never stops falling" }
     return [list [tcl::mathfunc::min {*}$outs] [tcl::mathfunc::max {*}$outs]]
+}
+
+# ----------------------------------------------------------------------------
+# Supply
+# ----------------------------------------------------------------------------
+
+# First rising crossing of a level by ys over a sweep, interpolated
+proc first_rise {xs ys level} {
+    set previous_x ""
+    foreach x $xs y $ys {
+        if {$previous_x ne "" && $previous_y < $level && $y >= $level} {
+            return [expr {$previous_x + ($level - $previous_y) / ($y - $previous_y) * ($x - $previous_x)}]
+        }
+        set previous_x $x
+        set previous_y $y
+    }
+    error "the sweep never rises through $level"
+}
+
+# Logistic rise of the supply current, idd / (1 + exp(-(v - vsupply) /
+# wsupply)), through the half-current point and the current at vpoint. Where
+# vpoint lies too close to the half point, the quarter point sets the width.
+proc supply_rise {vdds currents idd vpoint} {
+    set vsupply [first_rise $vdds $currents [expr {$idd / 2}]]
+    set ratio [expr {[value_at $vdds $currents $vpoint] / $idd}]
+    if {abs($vpoint - $vsupply) > 0.02 && $ratio > 0 && $ratio < 1} {
+        set wsupply [expr {($vpoint - $vsupply) / log($ratio / (1 - $ratio))}]
+    } else {
+        set wsupply [expr {($vsupply - [first_rise $vdds $currents [expr {$idd / 4}]]) / log(3)}]
+    }
+    if {$wsupply <= 0} { error "the supply current does not rise with VDD" }
+    return [list $vsupply $wsupply]
 }
 
 # ----------------------------------------------------------------------------
@@ -178,6 +251,23 @@ proc step_delay {times outs edge} {
         set previous_v $v
     }
     error "OUT never crosses its half-way level"
+}
+
+# Time from an edge until the last sample outside a band around the final
+# value (the average of the last tenth). The output must move by more than
+# ten bands after the edge and end inside the band.
+proc settle_time {times values edge band} {
+    set count [llength $values]
+    set tail  [lrange $values [expr {$count - $count / 10}] end]
+    set final [expr {[::tcl::mathop::+ {*}$tail] / double([llength $tail])}]
+    set start [value_before $times $values $edge]
+    if {abs($final - $start) < 10 * $band} { error "the output does not move after $edge s" }
+    if {abs([lindex $values end] - $final) > $band} { error "the output never settles" }
+    set last ""
+    foreach t $times v $values {
+        if {$t > $edge && abs($v - $final) > $band} { set last $t }
+    }
+    return [expr {$last - $edge}]
 }
 
 proc value_before {times values time} {

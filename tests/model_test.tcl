@@ -123,6 +123,54 @@ proc step_wave {final} {
     return [list $times $outs]
 }
 
+# Rows of frequency, real and imaginary part of sign / (1 + s/(w0 q) + s^2/w0^2)
+proc two_pole_rows {f0 q sign} {
+    set rows {}
+    for {set i 0} {$i <= 150} {incr i} {
+        set f [expr {1e3 * 10 ** ($i / 50.0)}]
+        set x [expr {$f / $f0}]
+        set real [expr {1 - $x * $x}]
+        set imaginary [expr {$x / $q}]
+        set norm [expr {$real * $real + $imaginary * $imaginary}]
+        lappend rows [list $f [expr {$sign * $real / $norm}] [expr {-$sign * $imaginary / $norm}]]
+    }
+    return $rows
+}
+
+# Rows of frequency and a density whose square is a + b f^2
+proc density_rows {a b} {
+    set rows {}
+    for {set i 0} {$i <= 165} {incr i} {
+        set f [expr {1e3 * 10 ** ($i / 50.0)}]
+        lappend rows [list $f [expr {sqrt($a + $b * $f * $f)}]]
+    }
+    return $rows
+}
+
+# Supply current idd / (1 + exp(-(v - v0) / width)) over 0 to 1 V
+proc logistic_sweep {v0 width} {
+    set vdds {}
+    set currents {}
+    for {set i 0} {$i <= 100} {incr i} {
+        set v [expr {$i * 0.01}]
+        lappend vdds $v
+        lappend currents [expr {200e-6 / (1 + exp(-($v - $v0) / $width))}]
+    }
+    return [list $vdds $currents]
+}
+
+# Step that rings about its final level with no decay
+proc ringing_wave {} {
+    set times {}
+    set outs {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 2e-9}]
+        lappend times $t
+        lappend outs [expr {$t <= 1e-6 ? 0.3 : 0.7 + 0.01 * sin($t / 50e-9)}]
+    }
+    return [list $times $outs]
+}
+
 file mkdir $scratch
 set garbled [file join $scratch garbled.txt]
 set file [open $garbled w]
@@ -138,7 +186,14 @@ close $file
 # ----------------------------------------------------------------------------
 # The 3 dB point of two poles solves (1 - x^2)^2 + (x/q)^2 = 10^0.3 with
 # x = f/f0: 1.271185 MHz for q = 1 at 1 MHz and 3 MHz sqrt(10^0.15 - 1) =
-# 1.926873 MHz for q = 0.5. 4kT/100k at 300.15 K is (0.40714 pA)^2 per Hz.
+# 1.926873 MHz for q = 0.5. 4kT/100k at 300.15 K is (0.40714 pA)^2 per Hz,
+# and 4kT 1k is (4.0714 nV)^2 per Hz. The 1 kOhm in series with the hold and
+# the 2 pF photodiode add 2 ns of delay. The stand-ins wake 0.5 us ln 2 after
+# PD crosses 0.6 V, 5 ns into its edge, so at 0.3516 us, and draw 50 uA at
+# 0.5 V through 10 kOhm. At 2 uA their OUT - VDD/2 goes from -0.125 V at
+# 0.25 V to +0.03 V at 0.26 V, so they work from 0.2581 V. Two poles delay
+# by 1 / (w0 q) at low frequency, 318.31 ns for q = 0.5 at 1 MHz, and a
+# 400 mV step through a 100 ns pole settles into 4 mV after 460.5 ns.
 
 set tests {
     bench_q1 {expect_figures bench_q1 tia_q1.spice {
@@ -146,11 +201,15 @@ set tests {
         bw_4ua_mhz 1.271185 0.005  zt_kohm 100.0 0.01  vlow_mv 50.0 0.5
         headroom_mv 100.0 0.5  in_density_pa 0.40714 0.004  idd_ua 120.0 0.1
         rbias_kohm 500.0 1.0  bw_error_pct 0.0 0.5  noise_error_pct 0.0 1.0
-        clip_error_mv 0.0 1.0  zt_error_pct 0.0 0.01}}
+        clip_error_mv 0.0 1.0  zt_error_pct 0.0 0.01  en_density_nv 4.0714 0.2
+        tau_ns 2.0 0.5  delay_error_pct 0.0 1.0  wide_noise_error_pct 0.0 3.0
+        supply_point_ua 50.0 0.5  vsupply_v 0.6 0.005  supply_error_ua 0.0 0.5  vwork_v 0.2581 0.003
+        wake_half_us 0.3516 0.01  model_wake_half_us 0.3516 0.01  wake_us 0.3516 0.02}}
     bench_q05 {expect_figures bench_q05 tia_q05.spice {
         f0_mhz 3.0 0.015  q 0.5 0.0025  bw_0ua_mhz 1.926873 0.005
         model_bw_0ua_mhz 1.926873 0.005  bw_error_pct 0.0 0.5
-        in_density_pa 0.40714 0.004  noise_error_pct 0.0 1.0}}
+        in_density_pa 0.40714 0.004  noise_error_pct 0.0 1.0
+        en_density_nv 4.0714 0.2  wide_noise_error_pct 0.0 3.0}}
     bench_unclipped {expect_refusal bench_unclipped tia_unclipped.spice "OUT never stops rising"}
     bench_broken    {expect_refusal bench_broken tia_broken.spice "ngspice"}
 
@@ -175,6 +234,25 @@ set tests {
     delay_rising  {expect_value {step_delay {*}[step_wave 0.7] 1e-6} 69.31e-9 1e-9}
     delay_falling {expect_value {step_delay {*}[step_wave -0.1] 1e-6} 69.31e-9 1e-9}
     delay_never   {expect_error {step_delay {*}[step_wave 0.3] 1e-6} "never crosses"}
+
+    group_delay_known {expect_value {group_delay [two_pole_rows 1e6 0.5 1] 30e3} 318.31e-9 0.5e-9}
+    group_delay_inverted {expect_error {group_delay [two_pole_rows 1e6 0.5 -1] 30e3} "not in phase"}
+    group_delay_few {expect_error {group_delay [two_pole_rows 1e6 0.5 1] 1e3} "too few points"}
+
+    slope_known {expect_value {density_slope [density_rows 0.25e-24 1e-37] 1e6 2e6} 1e-37 1e-40}
+    slope_flat  {expect_value {density_slope [density_rows 0.25e-24 0] 1e6 2e6} 0 1e-40}
+    slope_few   {expect_error {density_slope [density_rows 0.25e-24 1e-37] 1e6 1.02e6} "too few noise points"}
+
+    settle_rising  {expect_value {settle_time {*}[step_wave 0.7] 1e-6 4e-3} 460.5e-9 2.5e-9}
+    settle_falling {expect_value {settle_time {*}[step_wave -0.1] 1e-6 4e-3} 460.5e-9 2.5e-9}
+    settle_still   {expect_error {settle_time {*}[step_wave 0.31] 1e-6 4e-3} "does not move"}
+    settle_ringing {expect_error {settle_time {*}[ringing_wave] 1e-6 4e-3} "never settles"}
+
+    rise_known {expect_value {first_rise {0 0.1 0.2 0.3} {-1 -0.5 0.5 1} 0} 0.15 1e-12}
+    rise_never {expect_error {first_rise {0 0.1 0.2 0.3} {1 0.5 -0.5 -1} 0} "never rises"}
+    supply_known {expect_pair {supply_rise {*}[logistic_sweep 0.58 0.045] 200e-6 0.5} {0.58 0.045} 0.002}
+    supply_at_half {expect_pair {supply_rise {*}[logistic_sweep 0.51 0.045] 200e-6 0.5} {0.51 0.045} 0.002}
+    supply_flat {expect_error {supply_rise {0 0.5 1} {1e-4 1e-4 1e-4} 2e-4 0.5} "never rises"}
 
     worst_last  {expect_value {worst_error_pct {{100 101} {100 95}}} 5.0 1e-9}
     worst_first {expect_value {worst_error_pct {{100 95} {100 101}}} 5.0 1e-9}
