@@ -159,22 +159,28 @@ plots: netlist layout
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
-# Outside CI. The model is fitted at each corner by the model bench, and both
-# records run on that fit. A record is written with its misses, the other
-# corners still run, and the target then fails.
+# Outside CI. The model bench fits the model at each corner, and its run
+# folder holds the corner's header and transistor netlists as well. The DC
+# record runs on the transistors and on the model, the encoder record on the
+# model. A record is written with its misses, the other corners still run,
+# and the target then fails.
 
-CORNERS ?= tt ss_hot
+DC_CORNERS      ?= tt ss_cold ss_hot ff_cold ff_hot
+ENCODER_CORNERS ?= tt ss_hot
+RECORD_CORNERS  := $(DC_CORNERS) $(filter-out $(DC_CORNERS),$(ENCODER_CORNERS))
 
 .PHONY: records records-test
 
 records: netlist layout records-test
-	@status=0; for corner in $(CORNERS); do \
+	@status=0; for corner in $(RECORD_CORNERS); do \
 	  signoff sim signoff/pelora.toml model --corner $$corner \
 	    --out build/records/$$corner/fit -j 1 || { status=1; continue; }; \
-	  for record in dc_transfer encoder; do \
-	    tclsh records/record.tcl $$record $$corner build/records/$$corner/fit \
-	      doc/records/$${record}_$$corner.rst || status=1; \
-	  done; \
+	  case " $(DC_CORNERS) " in *" $$corner "*) \
+	    tclsh records/record.tcl dc_transfer $$corner build/records/$$corner/fit \
+	      doc/records/dc_transfer_$$corner.rst || status=1 ;; esac; \
+	  case " $(ENCODER_CORNERS) " in *" $$corner "*) \
+	    tclsh records/record.tcl encoder $$corner build/records/$$corner/fit \
+	      doc/records/encoder_$$corner.rst || status=1 ;; esac; \
 	done; exit $$status
 
 records-test:

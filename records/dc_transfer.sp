@@ -14,10 +14,10 @@ ralc alcs alc 1k
 xdut vdd vss ibias vref in out pd alc pelora_tia_idle
 
 .control
-save v(out) i(vph)
+save v(out) i(vph) v(in)
 dc iph 0 $&sweep_stop $&sweep_step
 set wr_singlescale
 set wr_vecnames
-wrdata dc_transfer.txt v(out) i(vph)
+wrdata dc_transfer.txt v(out) i(vph) v(in)
 .endc
 .end

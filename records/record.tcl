@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# record.tcl  Long records of the front end on its model
+# record.tcl  Long records of the front end and its model
 # ============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -15,6 +15,9 @@ set dc_step         10e-9
 set chord_stop      4e-6
 set clip_drop_pct   1.0
 set zt_error_limit  0.5
+
+# The photodiode's shunt of bench/sources.inc, which Rf also feeds
+set diode_shunt     1e9
 
 # The pattern and the noise step are those of the sources in encoder.sp.
 set encoder_edges   2000
@@ -278,15 +281,37 @@ proc spread {values} {
 # Measurements
 # ----------------------------------------------------------------------------
 
-# DC transfer against the line of slope zt through the first (dark) point.
-# The chord error is taken up to chord_stop. The clip begins where the chord
-# error first falls to -clip_drop percent, interpolated between points.
-proc measure_dc {currents outputs zt chord_stop clip_drop} {
+# Rf's own value at each point of a sweep, as the zt_error row takes it: the
+# change of V(OUT) - V(IN) over the change of Rf's current, the photocurrent
+# plus the shunt's. The dark point has none.
+proc own_rf {currents outputs inputs shunt} {
     set count [llength $currents]
-    if {$count < 3 || [llength $outputs] != $count} { error "too few DC points" }
+    if {[llength $outputs] != $count || [llength $inputs] != $count} {
+        error "the sweep's columns differ in length"
+    }
+    set drop0 [expr {[lindex $outputs 0] - [lindex $inputs 0]}]
+    set feed0 [expr {[lindex $currents 0] + [lindex $inputs 0] / $shunt}]
+    set values [list ""]
+    foreach current [lrange $currents 1 end] output [lrange $outputs 1 end] \
+            input [lrange $inputs 1 end] {
+        set feed [expr {$current + $input / $shunt}]
+        if {$feed == $feed0} { error "no current change through Rf at $current A" }
+        lappend values [expr {($output - $input - $drop0) / ($feed - $feed0)}]
+    }
+    return $values
+}
+
+# DC transfer against lines through the first (dark) point, one slope per
+# point (Rf's own value, or the model card's zt throughout). The chord error
+# is taken up to chord_stop. The clip begins where the chord error first
+# falls to -clip_drop percent, interpolated between points.
+proc measure_dc {currents outputs slopes chord_stop clip_drop} {
+    set count [llength $currents]
+    if {$count < 3 || [llength $outputs] != $count || [llength $slopes] != $count} {
+        error "too few DC points"
+    }
     set i0 [lindex $currents 0]
     set v0 [lindex $outputs 0]
-    if {$zt <= 0} { error "no transimpedance to measure against" }
 
     # chord error
     set chords {}
@@ -296,7 +321,9 @@ proc measure_dc {currents outputs zt chord_stop clip_drop} {
     set previous ""
     for {set index 1} {$index < $count} {incr index} {
         set current [lindex $currents $index]
-        set chord [expr {100.0 * (([lindex $outputs $index] - $v0) / (($current - $i0) * $zt) - 1)}]
+        set slope [lindex $slopes $index]
+        if {$slope <= 0} { error "no transimpedance to measure against at $current A" }
+        set chord [expr {100.0 * (([lindex $outputs $index] - $v0) / (($current - $i0) * $slope) - 1)}]
         if {$current <= $chord_stop * (1 + 1e-9)} {
             lappend chords $chord
             lappend chord_points $index
@@ -412,15 +439,22 @@ proc settled_summary {measure} {
 # ----------------------------------------------------------------------------
 # Figures of a waveform file
 # ----------------------------------------------------------------------------
-# The DC check point is the end of the sweep, or the first point past the
-# clip where there is one.
+# A DC sweep is measured against Rf's own value, or against a fixed zt where
+# one is given (the model's card). The check point is the end of the sweep,
+# or the first point past the clip where there is one.
 
-proc dc_figures {path zt} {
-    global chord_stop clip_drop_pct
-    set wave [read_waveform $path {v(out) i(vph)}]
+proc dc_figures {path {zt ""}} {
+    global chord_stop clip_drop_pct diode_shunt
+    set wave [read_waveform $path {v(out) i(vph) v(in)}]
     set currents [dict get $wave i(vph)]
     set outputs [dict get $wave v(out)]
-    set figures [measure_dc $currents $outputs $zt $chord_stop $clip_drop_pct]
+    set inputs [dict get $wave v(in)]
+    if {$zt eq ""} {
+        set slopes [own_rf $currents $outputs $inputs $diode_shunt]
+    } else {
+        set slopes [lrepeat [llength $currents] $zt]
+    }
+    set figures [measure_dc $currents $outputs $slopes $chord_stop $clip_drop_pct]
     if {[dict get $figures clip] eq ""} {
         dict set figures check_index [expr {[llength $currents] - 1}]
     } else {
@@ -428,6 +462,8 @@ proc dc_figures {path zt} {
     }
     dict set figures currents $currents
     dict set figures outputs $outputs
+    dict set figures inputs $inputs
+    dict set figures slopes $slopes
     return $figures
 }
 
@@ -597,7 +633,7 @@ proc publish {output text} {
 # ----------------------------------------------------------------------------
 
 proc record_dc {corner fit output command} {
-    global dc_stop dc_step chord_stop clip_drop_pct zt_error_limit
+    global dc_stop dc_step chord_stop clip_drop_pct zt_error_limit diode_shunt
     set source [fit_folder $fit $corner]
     set header [read_header [file join $source header.spice] $corner]
     set parameters [read_card [file join $source pelora_tia_model.spice]]
@@ -605,14 +641,19 @@ proc record_dc {corner fit output command} {
     set run [file normalize [file join [file dirname $fit] dc_transfer]]
     set settings [list ".csparam sweep_stop=$dc_stop" ".csparam sweep_step=$dc_step"]
 
-    # model and transistors
+    # transistors and model
     set sweeps {}
     set times {}
-    foreach view {model transistors} {
+    foreach view {transistors model} {
         set folder [file join $run $view]
         prepare $folder $source $view {} $settings
         dict set times $view [simulate $folder dc_transfer.sp]
-        set figures [dc_figures [file join $folder dc_transfer.txt] $zt]
+        set path [file join $folder dc_transfer.txt]
+        if {$view eq "model"} {
+            set figures [dc_figures $path $zt]
+        } else {
+            set figures [dc_figures $path]
+        }
         set currents [dict get $figures currents]
         if {abs([lindex $currents end] - $dc_stop) > 1e-12
                 || [llength $currents] != round($dc_stop / $dc_step) + 1} {
@@ -620,24 +661,25 @@ proc record_dc {corner fit output command} {
         }
         dict set sweeps $view $figures
     }
-    set measure [dict get $sweeps model]
+    set measure [dict get $sweeps transistors]
+    set model [dict get $sweeps model]
     set currents [dict get $measure currents]
     set outputs [dict get $measure outputs]
     set clip [dict get $measure clip]
-
-    # check point
-    set check [dict get $measure check_index]
-    set transistors [dict get $sweeps transistors]
-    if {abs([lindex [dict get $transistors currents] $check] - [lindex $currents $check]) > 1e-12} {
-        error "the transistor sweep does not hold the check point"
+    if {[dict get $model currents] ne $currents} {
+        error "the model's sweep points differ from the transistors'"
     }
+
+    # model against transistors
+    set chord_end [lsearch -sorted -real -bisect $currents [expr {$chord_stop * (1 + 1e-9)}]]
+    set check [dict get $measure check_index]
     set check_rows {}
-    foreach index [list 0 $check] {
-        set model_out [lindex $outputs $index]
-        set transistor_out [lindex [dict get $transistors outputs] $index]
+    foreach index [lsort -integer -unique [list 0 $chord_end $check]] {
+        set transistor_out [lindex $outputs $index]
+        set model_out [lindex [dict get $model outputs] $index]
         lappend check_rows [list \
             [number %.2f [expr {1e6 * [lindex $currents $index]}]] \
-            [number %.4f $model_out] [number %.4f $transistor_out] \
+            [number %.4f $transistor_out] [number %.4f $model_out] \
             [number %.2f [expr {1000 * ($model_out - $transistor_out)}]]]
     }
 
@@ -646,38 +688,49 @@ proc record_dc {corner fit output command} {
     set misses {}
     if {abs($chord) > $zt_error_limit} {
         lappend misses "Chord error [number %.3f $chord] % at\
-            [number %.2f [expr {1e6 * [lindex $currents [dict get $measure chord_index]]}]] uA,\
-            against the zt_error limit of at most $zt_error_limit % over 0 to 4 uA."
+            [number %.2f [expr {1e6 * [lindex $currents [dict get $measure chord_index]]}]] uA\
+            on the transistors, against the zt_error limit of at most $zt_error_limit %\
+            over 0 to 4 uA."
     }
 
     # document
-    set clip_text [expr {$clip eq "" ? "none below [number %.0f [expr {1e6 * $dc_stop}]] uA"
+    set stop_text "[number %.0f [expr {1e6 * $dc_stop}]] uA"
+    set clip_text [expr {$clip eq "" ? "none below $stop_text"
                                      : "[number %.3f [expr {1e6 * $clip}]] uA"}]
-    set text [title [file tail $output] "DC transfer of the model at $corner"]
+    set model_clip [dict get $model clip]
+    set model_clip_text [expr {$model_clip eq "" ? "none below $stop_text"
+                                                 : "[number %.3f [expr {1e6 * $model_clip}]] uA"}]
+    set text [title [file tail $output] "DC transfer of the front end at $corner"]
     append text "\n" [paragraph "This record is generated by records/record.tcl with\
-        [command_text $command]. It sweeps the photocurrent of the fitted model\
-        from 0 to [number %.0f [expr {1e6 * $dc_stop}]] uA in steps of\
-        [number %.0f [expr {1e9 * $dc_step}]] nA through the deck\
+        [command_text $command]. It sweeps the photocurrent from 0 to $stop_text in\
+        steps of [number %.0f [expr {1e9 * $dc_step}]] nA through the deck\
         records/dc_transfer.sp, with the bench sources of the encoder and dc\
-        testbenches around it. Figures are from the model unless a table says\
-        transistors, which are the extracted core and bias block."]
+        testbenches around the front end. The front end is its transistors,\
+        with tia_core and tia_bias both extracted (capacitance only) under\
+        spice/pelora_tia.spice. Figures are from the transistors unless a table\
+        says model, which is the Verilog-A model fitted at the same corner."]
     append text "\n" [conditions $corner $header $parameters [list signoff sim signoff/pelora.toml \
         model --corner $corner --out $fit -j 1]]
 
     append text "\n" [section 2 "Linearity"]
     append text "\n" [paragraph "The chord error is the slope from the dark point\
-        to each point against the model card's own zt, over 0 to\
-        [number %.0f [expr {1e6 * $chord_stop}]] uA. The best straight line is a\
-        least-squares fit over the whole sweep, and its deviation is also given\
-        as a share of the line's swing. The clip begins where OUT falls\
-        [number %.0f $clip_drop_pct] % of the ideal swing below the line of slope\
-        zt through the dark point, interpolated between sweep points.\
+        to each point against Rf's own value at that point, over 0 to\
+        [number %.0f [expr {1e6 * $chord_stop}]] uA, as the zt_error row takes it.\
+        Rf's own value is the change of V(OUT) - V(IN) over the change of Rf's\
+        current, which is the photocurrent plus the current of the photodiode's\
+        [number %.0f [expr {1e-9 * $diode_shunt}]] GOhm shunt. The best straight\
+        line is a least-squares fit over the whole sweep, and its deviation is\
+        also given as a share of the line's swing. The clip begins where OUT\
+        falls [number %.0f $clip_drop_pct] % of the ideal swing below the line of\
+        slope Rf through the dark point, interpolated between sweep points.\
         The table gives the figures."]
     set chord_at [lindex $currents [dict get $measure chord_index]]
     set deviation_at [lindex $currents [dict get $measure deviation_index]]
     append text "\n" [list_table "50 50" {Figure Value} [list \
         [list "Largest chord error, 0 to [number %.0f [expr {1e6 * $chord_stop}]] uA (%)" \
             "[number %.4f $chord] at [number %.2f [expr {1e6 * $chord_at}]] uA"] \
+        [list "Rf's own value at [number %.0f [expr {1e6 * $chord_stop}]] uA (kOhm)" \
+            [number %.3f [expr {[lindex [dict get $measure slopes] $chord_end] / 1000}]]] \
         [list "Best-line slope (kOhm)" [number %.3f [expr {[dict get $measure line_slope] / 1000}]]] \
         [list "Best-line deviation (mV)" \
             "[number %.3f [expr {1000 * [dict get $measure deviation]}]] at\
@@ -685,25 +738,38 @@ proc record_dc {corner fit output command} {
         [list "Best-line deviation (% of swing)" [number %.4f [dict get $measure deviation_pct]]] \
         [list "Clip begins" $clip_text] \
         [list "OUT at 0 uA (V)" [number %.4f [lindex $outputs 0]]] \
-        [list "OUT at [number %.0f [expr {1e6 * $dc_stop}]] uA (V)" [number %.4f [lindex $outputs end]]]]]
+        [list "OUT at $stop_text (V)" [number %.4f [lindex $outputs end]]]]]
 
-    append text "\n" [section 3 "Transistor check"]
-    append text "\n" [paragraph "The same deck was run on the transistors at the\
-        same corner. The check point is [expr {$clip eq "" ? "the end of the sweep"
-        : "the first sweep point past the clip"}], and the dark point is given\
-        beside it. The table gives OUT of both and the model's difference."]
+    append text "\n" [section 3 "Model"]
+    append text "\n" [paragraph "The same deck was run on the model at the same\
+        corner. Below its knee the model gives zt times the photocurrent\
+        exactly, and its zt is the transistors' own chord to\
+        [number %.0f [expr {1e6 * $chord_stop}]] uA, so the model's chord error\
+        against its card's zt is near zero by construction and says nothing of\
+        the transistors. The model's own figures are given in the first table."]
+    set model_chord_at [lindex $currents [dict get $model chord_index]]
+    append text "\n" [list_table "50 50" {Figure Value} [list \
+        [list "Model's largest chord error against its card's zt,\
+            0 to [number %.0f [expr {1e6 * $chord_stop}]] uA (%)" \
+            "[number %.4f [dict get $model chord_error]] at\
+            [number %.2f [expr {1e6 * $model_chord_at}]] uA"] \
+        [list "Model's clip begins" $model_clip_text]]]
+    append text "\n" [paragraph "The second table gives OUT of both at the dark\
+        point, at [number %.0f [expr {1e6 * $chord_stop}]] uA and at\
+        [expr {$clip eq "" ? "the end of the sweep" : "the first sweep point past the clip"}],\
+        and the model less the transistors."]
     append text "\n" [list_table "25 25 25 25" \
-        {"Photocurrent (uA)" "Model (V)" "Transistors (V)" "Difference (mV)"} $check_rows]
+        {"Photocurrent (uA)" "Transistors (V)" "Model (V)" "Difference (mV)"} $check_rows]
 
     append text "\n" [section 4 "Runs"]
     append text "\n" [paragraph "Each run used one thread. The table gives the\
         wall time of each run on the machine that wrote this record."]
     append text "\n" [list_table "40 30 30" {Run Netlist "Time (s)"} [list \
-        [list "DC sweep, [llength $currents] points" model [number %.1f [dict get $times model]]] \
         [list "DC sweep, [llength $currents] points" transistors \
-            [number %.1f [dict get $times transistors]]]]]
-    append text "\n" [fallback_text [list model [file join $run model] \
-        transistors [file join $run transistors]]]
+            [number %.1f [dict get $times transistors]]] \
+        [list "DC sweep, [llength $currents] points" model [number %.1f [dict get $times model]]]]]
+    append text "\n" [fallback_text [list transistors [file join $run transistors] \
+        model [file join $run model]]]
 
     append text "\n" [misses_section 5 $misses]
     publish $output $text

@@ -38,7 +38,7 @@ SWEEPS = {
 }
 
 SOURCE      = "Model bench (model/fit.tcl), signoff sim signoff/pelora.toml model."
-TRANSISTORS = "Transistors: extracted core and bias block."
+TRANSISTORS = "Transistors: tia_core and tia_bias extracted."
 MODEL       = "Model: Verilog-A fit"
 
 
@@ -122,9 +122,10 @@ def read_run(run, corners):
         transistors = os.path.join(folder, "transistors")
         model = os.path.join(folder, "model")
         data[corner] = {
-            "ac":    read_table(transistors, "ac_0ua.txt"),
-            "noise": read_table(transistors, "noise_0ua.txt"),
-            "white": read_white_level(folder),
+            "ac":       read_table(transistors, "ac_0ua.txt"),
+            "model_ac": read_table(model, "ac_0ua.txt"),
+            "noise":    read_table(transistors, "noise_0ua.txt"),
+            "white":    read_white_level(folder),
         }
         if corner in COMPARED:
             data[corner]["dc"]         = read_table(transistors, "dc.txt")
@@ -164,13 +165,15 @@ def save(figure, folder, name):
 
 def plot_zt(data, corners, folder):
     figure, axes = frame(
-        "Transimpedance at 0 \u00b5A, transistors at five corners",
-        f"{SOURCE}\n{TRANSISTORS} 2 pF photodiode, 5 pF load.")
+        "Transimpedance at 0 \u00b5A, transistors (solid) and model (dashed)",
+        f"{SOURCE}\n{TRANSISTORS} {MODEL}. 2 pF photodiode, 5 pF load.")
     for corner, label in corners.items():
-        table = data[corner]["ac"]
-        magnitude = numpy.hypot(table[:, 1], table[:, 2])
-        axes.semilogx(table[:, 0], 20 * numpy.log10(magnitude),
-                      color=COLOURS[corner], linewidth=1.2, label=label)
+        for key, style, name in (("ac", "-", label), ("model_ac", "--", None)):
+            table = data[corner][key]
+            magnitude = numpy.hypot(table[:, 1], table[:, 2])
+            axes.semilogx(table[:, 0], 20 * numpy.log10(magnitude),
+                          color=COLOURS[corner], linestyle=style,
+                          linewidth=1.2, label=name)
     axes.axvline(2e6, color="0.4", linestyle=":", linewidth=1.0)
     axes.text(2.2e6, 52, "2 MHz", fontsize=8, color="0.3")
     axes.set_xlim(1e4, 1e8)

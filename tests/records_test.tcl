@@ -22,7 +22,10 @@ set defaults {
         ramp 40n rise_delays 30n fall_delays 50n errors 0 error_at {} creep 0
     }
     dc {
-        zt 100k v0 0.3 step 10n stop 6u curve 0 offset 0 vmax 1e9
+        zt 100k v0 0.3 step 10n stop 6u curve 0 offset 0 vmax 1e9 rf 100k
+    }
+    dc_card {
+        zt 100k v0 0.3 step 10n stop 6u curve 0 offset 0 vmax 1e9 rf 100k
     }
     card {}
 }
@@ -101,20 +104,29 @@ proc encoder_wave {settings path} {
 }
 
 # DC transfer v0 + zt (i - curve i^2), plus an offset above zero light,
-# clipped at vmax
+# clipped at vmax. IN is where Rf of value rf and the photodiode's shunt put
+# it, V(OUT) - V(IN) = rf (i + V(IN) / shunt).
 proc dc_wave {settings path} {
+    global diode_shunt
     dict with settings {}
     set currents {}
     set outputs {}
+    set inputs {}
     set count [expr {round($stop / $step)}]
     for {set index 0} {$index <= $count} {incr index} {
         set current [expr {$index * $step}]
         set output [expr {$v0 + $zt * ($current - $curve * $current * $current)}]
         if {$index > 0} { set output [expr {$output + $offset}] }
+        set output [expr {min($output, $vmax)}]
         lappend currents $current
-        lappend outputs [expr {min($output, $vmax)}]
+        lappend outputs $output
+        lappend inputs [expr {($output - $rf * $current) / (1 + $rf / $diode_shunt)}]
     }
-    write_wave $path {i-sweep v(out) i(vph)} [list $currents $outputs $currents]
+    write_wave $path {i-sweep v(out) i(vph) v(in)} [list $currents $outputs $currents $inputs]
+}
+
+proc dc_card_wave {settings path} {
+    dc_wave $settings $path
 }
 
 # ----------------------------------------------------------------------------
@@ -142,8 +154,12 @@ proc figures_of {measure path} {
                 }
             }
         }
-        dc {
-            set result [dc_figures $path $zt]
+        dc - dc_card {
+            if {$measure eq "dc"} {
+                set result [dc_figures $path]
+            } else {
+                set result [dc_figures $path $zt]
+            }
             set currents [dict get $result currents]
             set clip [dict get $result clip]
             set figures [dict create \
@@ -152,6 +168,7 @@ proc figures_of {measure path} {
                 slope_kohm    [expr {[dict get $result line_slope] / 1000}] \
                 deviation_mv  [expr {1000 * [dict get $result deviation]}] \
                 deviation_pct [dict get $result deviation_pct] \
+                rf_kohm       [expr {[lindex [dict get $result slopes] end] / 1000}] \
                 clip_ua       [expr {$clip eq "" ? "none" : 1e6 * $clip}] \
                 check_ua      [expr {1e6 * [lindex $currents [dict get $result check_index]]}]]
         }

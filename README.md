@@ -232,10 +232,11 @@ clip levels within 0.1 mV. Its step runs 7 % to 10 % early, because the
 poles above the bandwidth are not modelled. The fitted parameters of every
 corner are listed in the datasheet.
 
-Records too long for CI run on the fitted model with `make records`: the
-DC transfer from 0 to 6 uA in 10 nA steps and 2000 edges of the encoder
-pattern with seeded input noise, each at tt and ss_hot with one point
-checked against the transistors. They are kept in doc/records/.
+Records too long for CI are written by `make records` and kept in
+doc/records/. The DC transfer from 0 to 6 uA in 10 nA steps runs on the
+transistors at all five corners, with the fitted model beside them. The
+2000 edges of the encoder pattern with seeded input noise run on the fitted
+model at tt and ss_hot, with one edge checked against the transistors.
 
 ## Use
 

@@ -1,11 +1,20 @@
-# Records on the model
+# Long records
 
 ## 1. Operation
 
-The records are runs too long for CI, made on the fitted Verilog-A model of the front end and kept in doc/records/ whatever their result. `make records` fits the model at each corner of `CORNERS` (tt and ss_hot by default) with the model bench, `signoff sim signoff/pelora.toml model --corner C --out build/records/C/fit -j 1`, and then runs both records on that fit:
+The records are runs too long for CI, kept in doc/records/ whatever their result. The DC transfer record runs on the transistors, with the fitted Verilog-A model beside them, and the encoder record runs on the model. `make records` runs the model bench at each corner that a record needs, `signoff sim signoff/pelora.toml model --corner C --out build/records/C/fit -j 1`, and then the records of that corner:
 
     tclsh records/record.tcl dc_transfer C build/records/C/fit doc/records/dc_transfer_C.rst
     tclsh records/record.tcl encoder C build/records/C/fit doc/records/encoder_C.rst
+
+The corners are set by two make variables.
+
+| Variable | Default | Record |
+|---|---|---|
+| `DC_CORNERS` | tt ss_cold ss_hot ff_cold ff_hot | dc_transfer_C.rst |
+| `ENCODER_CORNERS` | tt ss_hot | encoder_C.rst |
+
+`make records ENCODER_CORNERS=` writes the DC records alone.
 
 record.tcl reads the fit from build/records/C/fit/spec/model/C/ (the corner's header, the transistor netlists, the compiled model and its card) and runs the decks of this folder in build/records/C/, one ngspice thread each. Every run folder gets the kit's start-up file and a fixture.spice, which places either the fitted model or the transistors (tia_core and tia_bias extracted, under spice/pelora_tia.spice) between the sources of bench/sources.inc. The exit status is 0 for a record without a miss and 1 for a record that lists one. A missing file, an unreadable card or waveform, an ngspice error, an incomplete run or a seed that did not take writes no record and exits with 2.
 
@@ -13,20 +22,22 @@ The two records run the decks below.
 
 | Record | Deck | Runs |
 |---|---|---|
-| dc_transfer_C.rst | dc_transfer.sp | 0 to 6 uA in 10 nA steps on the model and on the transistors |
+| dc_transfer_C.rst | dc_transfer.sp | 0 to 6 uA in 10 nA steps on the transistors and on the model |
 | encoder_C.rst | encoder.sp | 2000 edges with input noise on the model, twice, and the first 6 edges without noise on the model and on the transistors |
 
 At tt and ss_hot a DC record takes about 15 s and an encoder record about 2 min on one thread, on a machine shared with other runs, and `make records` took about 12 min for both corners.
 
 ## 2. Measurements
 
-The chord error is the slope from the dark point to each sweep point against the card's zt, and its largest magnitude over 0 to 4 uA is held to the zt_error limit of 0.5 %. The clip begins where the chord error first reaches -1 %, which puts OUT 1 % of the ideal swing below the line of slope zt through the dark point. It is interpolated between sweep points. The best straight line is a least-squares fit over the whole sweep. The check point is the end of the sweep, or the first point past the clip.
+The DC figures are those of the transistors. The chord error is the slope from the dark point to each sweep point against Rf's own value at that point, as the zt_error row takes it: the change of V(OUT) - V(IN) over the change of Rf's current, which is the photocurrent plus the current of the photodiode's 1 GOhm shunt in bench/sources.inc. Its largest magnitude over 0 to 4 uA is held to the zt_error limit of 0.5 %. The clip begins where the chord error first reaches -1 %, which puts OUT 1 % of the ideal swing below the line of slope Rf through the dark point. It is interpolated between sweep points. The best straight line is a least-squares fit over the whole sweep. OUT of the model is compared with the transistors at the dark point, at 4 uA and at the end of the sweep, or at the first point past the clip.
+
+Below its knee the model gives zt times the photocurrent exactly, and the model bench takes zt from the transistors' chord to 4 uA. The model's chord error against its card's zt is therefore near zero by construction. The DC record gives it, with the model's clip, only as the model's own figures.
 
 The encoder pattern is the encoder testbench's, 0 to 4 uA at 250 kHz with 20 ns edges. The model's white_noise is silent in a transient, so the deck adds a current source at IN with trrandom gaussian samples every 10 ns of sigma = sqrt(in_psd / (2 x 10 ns)), seeded by the first `.option seed` of the deck. Input edges are the crossings of half the input's swing. Each settled level is OUT averaged over the 200 ns before the next input edge starts, and each step between two levels is compared with 4 uA through the card's zt. The worst error is held to the function row's limit of 1 %, and the typical error is the median magnitude. Each delay runs from the input's 50 % point to OUT's crossing of the middle between the levels on either side of the edge. The transient runs with a 10 ns step, which at tt puts every delay about 0.1 ns later on the model and 0.04 ns later on the transistors than a 1 ns step does.
 
 ## 3. Tests
 
-`tclsh tests/records_test.tcl` tests the measurements without a simulation. Each case in tests/cases/records/ names a measure, either settings of a synthetic waveform or an input file, and the figures expected within an absolute tolerance, or `fails`. The synthetic waveforms are written to build/tests/records/ in ngspice's wrdata layout and read back through the records' own reader. The script prints one line per case and `records: N passed, M failed`, and exits with 1 when a case fails that tests/cases/records/misses.txt does not list. The cases are listed below.
+`tclsh tests/records_test.tcl` tests the measurements without a simulation. Each case in tests/cases/records/ names a measure, either settings of a synthetic waveform or an input file, and the figures expected within an absolute tolerance, or `fails`. The synthetic waveforms are written to build/tests/records/ in ngspice's wrdata layout and read back through the records' own reader. A synthetic DC sweep puts IN where Rf and the photodiode's shunt hold it, V(OUT) - V(IN) = Rf (i + V(IN) / 1 GOhm), with Rf equal to the slope of OUT unless the case sets it. The script prints one line per case and `records: N passed, M failed`, and exits with 1 when a case fails that tests/cases/records/misses.txt does not list. The cases are listed below.
 
 | Case | Input | Known answer |
 |---|---|---|
@@ -42,8 +53,11 @@ The encoder pattern is the encoder testbench's, 0 to 4 uA at 250 kHz with 20 ns 
 | dc_curve | 0.3 V + 100 kOhm (i - 1000 i^2) | Chord -0.4 % at 4 uA, line 99.4 kOhm, deviation -0.599 mV, no clip |
 | dc_offset | 10 uV above the line past zero light | Chord +1 % at 10 nA |
 | dc_clip | Clipped at 0.8 V | Clip at 5.0505 uA, check point 5.06 uA |
+| dc_rf_own | OUT at 100 kOhm, Rf 99 kOhm | Chord +1.0101 %, Rf 99 kOhm |
+| dc_card_rf | The same against the card's 100 kOhm | Chord 0 |
 | dc_missing | No file | Fails |
 | dc_garbled | A line cut short | Fails |
+| dc_no_input | No V(IN) column | Fails |
 | card_values | Continued card with meg and m suffixes | zt, vos, f0, in_psd, sigma 4.1833 nA |
 | card_garbled | zt typed with a letter l | Fails |
 | card_no_psd | No in_psd | Fails |
