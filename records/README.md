@@ -25,7 +25,7 @@ The two records run the decks below.
 | dc_transfer_C.rst | dc_transfer.sp | 0 to 6 uA in 10 nA steps on the transistors and on the model |
 | encoder_C.rst | encoder.sp | 2000 edges with input noise on the model, twice, and the first 6 edges without noise on the model and on the transistors |
 
-At tt and ss_hot a DC record takes about 15 s and an encoder record about 2 min on one thread, on a machine shared with other runs, and `make records` took about 12 min for both corners.
+On one thread, on a machine shared with other runs, the transistor sweep of a DC record takes 7 s to 15 s (the longest at ss_cold) and an encoder record about 2 min. The model bench takes about 1 min a corner, and `make records ENCODER_CORNERS=` took about 6 min for the five DC records.
 
 ## 2. Measurements
 
