@@ -8,6 +8,11 @@
 
 .param vdd=1.2
 .include fixture.inc
+
+* At ss_cold the powered-down operating point needs more than the default
+* 100 Newton steps at the end of gmin stepping, and would otherwise be found
+* only by the transient fallback.
+.option itl1=2000
 vpds pds 0 dc 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
 vph in inph 0
 iph inph 0 dc 2u

@@ -404,17 +404,14 @@ which also counts the bench's 1 uA bias source, gives 1.06 uA at tt. The
 bench checks that OUT is low before the release and that the front end
 wakes, and both checks held at every corner.
 
-At ss_cold the operating point of the start-up transient, with PD high, is
-found only through ngspice's transient fallback, as the run's log notes.
-`signoff sim signoff/pelora.toml startup --corner ss_cold` at commit
-9dbf2a4 gives 1.70 us that way, and `--corner tt` at the same commit gives
-1.59 us without the fallback, both extracted and with the ALC's blocks
-attached. A .nodeset in the bench does not remove the fallback, not even
-one that holds every node at the solution to six digits, because the last
-Newton solve of gmin stepping does not settle within ngspice's default 100
-iterations (itl1) at that corner. With itl1 raised to 2000 the same deck
-converges directly and gives 1.69 us (1000 is not enough), so the fallback
-does not change the figure's meaning. The bench carries neither setting.
+At ss_cold the powered-down operating point of the start-up transient
+needs more than ngspice's default 100 Newton steps (itl1) at the end of
+gmin stepping. The start-up bench raises itl1 to 2000, so that the point is
+found directly and not by ngspice's transient fallback. A .nodeset does not
+help there, not even one that holds every node at the solution to six
+digits. `signoff sim signoff/pelora.toml startup --corner ss_cold` gives
+1.69 us with the raised limit and 1.70 us through the fallback, and
+`--corner tt` gives 1.59 us either way.
 
 6. Active current mirrors
 -------------------------

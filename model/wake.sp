@@ -2,6 +2,9 @@
 * ============================================================================
 
 .include dut.inc
+
+* the start-up bench's setting, for the powered-down operating point at ss_cold
+.option itl1=2000
 .save v(out)
 vpds pds 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 vph in inph 0
