@@ -2,7 +2,7 @@
 * ============================================================================
 * fixture.spice is written beside this deck by records/record.tcl. It holds
 * the seed, the corner's header, the front end as model or transistors, the
-* bench sources, the stop time and the noise sigma.
+* bench sources, the stop time and both noise sigmas.
 
 .include fixture.spice
 vpds pds 0 0
@@ -16,8 +16,12 @@ xdut vdd vss ibias vref in out pd alc pelora_tia_idle
 * input noise
 * The model's white_noise is silent in a transient, so its input noise is
 * added here as 10 ns gaussian samples (trrandom type 2), which take their
-* seed from the first seed option of the deck.
+* seed from the first seed option of the deck. The voltage noise en reaches
+* IN through the photodiode's 2 pF of bench/sources.inc, so it enters as the
+* current 2 pF d(en)/dt, which adds no capacitance at IN.
 inoise 0 in dc 0 trrandom(2 10n 0 {noise_sigma} 0)
+ven    en 0 dc 0 trrandom(2 10n 0 {en_sigma} 0)
+ben    0 in i = 2p * ddt(v(en))
 
 .control
 echo "rndseed = $rndseed"

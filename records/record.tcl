@@ -82,7 +82,7 @@ proc read_card {path} {
         if {[dict exists $parameters $name]} { error "parameter $name twice in $path" }
         dict set parameters $name [list $value [spice_number $value]]
     }
-    foreach name {zt in_psd} {
+    foreach name {zt in_psd en_psd} {
         if {![dict exists $parameters $name]} { error "no $name on the model card of $path" }
     }
     return $parameters
@@ -780,10 +780,10 @@ proc record_dc {corner fit output command} {
 # Encoder record
 # ----------------------------------------------------------------------------
 
-proc run_encoder {folder source view preamble stop sigma zt} {
+proc run_encoder {folder source view preamble stop sigma en_sigma zt} {
     global noise_seed
     prepare $folder $source $view $preamble \
-        [list ".csparam stop_time=$stop" ".param noise_sigma=$sigma"]
+        [list ".csparam stop_time=$stop" ".param noise_sigma=$sigma" ".param en_sigma=$en_sigma"]
     set seconds [simulate $folder encoder.sp]
     if {$preamble ne ""
             && ![regexp -line "^rndseed = $noise_seed\$" [read_text [file join $folder ngspice.log]]]} {
@@ -805,6 +805,8 @@ proc record_encoder {corner fit output command} {
     set zt [card_value $parameters zt]
     set psd [card_value $parameters in_psd]
     set sigma [noise_sigma $psd $noise_step]
+    set en_psd [card_value $parameters en_psd]
+    set en_sigma [noise_sigma $en_psd $noise_step]
     set run [file normalize [file join [file dirname $fit] encoder]]
 
     # ngspice takes the first seed option of a deck and warns about the
@@ -817,7 +819,7 @@ proc record_encoder {corner fit output command} {
     set times {}
     set files {}
     foreach pass {first second} {
-        lassign [run_encoder [file join $run model_$pass] $source model $seed $stop $sigma $zt] \
+        lassign [run_encoder [file join $run model_$pass] $source model $seed $stop $sigma $en_sigma $zt] \
             seconds measure
         dict set times $pass $seconds
         lappend files [file join $run model_$pass encoder.txt]
@@ -832,7 +834,7 @@ proc record_encoder {corner fit output command} {
     set check_stop [expr {$first_edge + $check_edges * $half_period}]
     set checks {}
     foreach view {model transistors} {
-        lassign [run_encoder [file join $run check_$view] $source $view {} $check_stop 0 $zt] \
+        lassign [run_encoder [file join $run check_$view] $source $view {} $check_stop 0 0 $zt] \
             seconds short
         dict set times check_$view $seconds
         if {[llength [dict get $short edges]] != $check_edges} {
@@ -896,12 +898,16 @@ proc record_encoder {corner fit output command} {
     append text "\n" [paragraph "The model's white input noise is silent in a\
         transient, so a current source at IN adds it as gaussian samples every\
         [number %.0f [expr {1e9 * $noise_step}]] ns, with sigma =\
-        sqrt(in_psd / (2 dt)). The deck ran twice with the same seed, and the\
-        two waveforms were compared. The table gives the source."]
+        sqrt(in_psd / (2 dt)). The input voltage noise en is drawn the same way\
+        from en_psd and enters IN as the current 2 pF d(en)/dt, through the\
+        photodiode's capacitance. The deck ran twice with the same seed, and the\
+        two waveforms were compared. The table gives the sources."]
     append text "\n" [list_table "50 50" {Figure Value} [list \
         [list "in_psd (A^2/Hz)" [format %.4g $psd]] \
         [list "Sample step dt (ns)" [number %.0f [expr {1e9 * $noise_step}]]] \
         [list "Sigma (nA)" [number %.4f [expr {1e9 * $sigma}]]] \
+        [list "en_psd (V^2/Hz)" [format %.4g $en_psd]] \
+        [list "Sigma of en (uV)" [number %.2f [expr {1e6 * $en_sigma}]]] \
         [list "Seed" $noise_seed] \
         [list "Two runs identical" [expr {$repeated ? "yes" : "no"}]]]]
 

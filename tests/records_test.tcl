@@ -180,6 +180,8 @@ proc figures_of {measure path} {
             }
             dict set figures sigma_na \
                 [expr {1e9 * [noise_sigma [card_value $parameters in_psd] $noise_step]}]
+            dict set figures en_sigma_uv \
+                [expr {1e6 * [noise_sigma [card_value $parameters en_psd] $noise_step]}]
         }
     }
     return $figures

@@ -2,4 +2,4 @@
 .subckt pelora_tia_idle VDD VSS IBIAS VREF IN OUT PD ALC
 ndut VDD VSS IBIAS VREF IN OUT PD pelora_fit
 .ends pelora_tia_idle
-.model pelora_fit pelora_tia zt=l00k vos=-0.5m f0=3.2meg q=0.699 in_psd=0.35e-24
+.model pelora_fit pelora_tia zt=l00k vos=-0.5m f0=3.2meg q=0.699 in_psd=0.35e-24 en_psd=5.6e-16
