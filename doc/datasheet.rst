@@ -642,32 +642,88 @@ The response to a 0 to 4 uA step is shown at tt and ss_hot.
 --------------------
 
 model/pelora_tia.va is a Verilog-A model for OpenVAF with the ports of
-pelora_tia. It holds IN at VREF and takes the photocurrent Iph as the
-current drawn out of IN. The output follows two poles,
+pelora_tia. It holds IN at VREF plus an input noise voltage en, through a
+1 S conductance, and takes the photocurrent Iph as the current drawn out of
+IN. The output follows two poles and a first-order all-pass,
 
-    y'' + (w0 / q) y' + w0^2 y = w0^2 (V(VREF) + vos + zt (Iph + in))
+    y'' + (w0 / q) y' + w0^2 y = w0^2 g (V(VREF) + vos + zt (Iph + in))
 
-with w0 = 2 pi f0, built from two internal nodes with ddt. OUT is y clipped
-softly (a 5 mV knee) between vlow and VDD - headroom, and is pulled to VSS
-when PD rises past VDD/2. The input noise in is a white current of density
-in_psd. The model draws idd from VDD, or idd_pd under power-down, and
-presents IBIAS as a resistor rbias.
+    OUT = g clip(y (1 - s tau/2) / (1 + s tau/2))
+
+with w0 = 2 pi f0, built from three internal nodes with ddt. The all-pass
+adds the delay tau of the transistors' poles above the band and leaves the
+magnitude as it is. The clip is soft (a 5 mV knee), between vlow and
+VDD - headroom. The input noise in is a white current of density in_psd,
+and en a white voltage of density en_psd, which the photodiode's
+capacitance C turns into a current en s C at IN, as the input pair's noise
+does in the transistors.
+
+The gate g turns the front end on. An enable, high while PD is below VDD/2
+and VDD is above the lowest working supply vwork, charges a wake-up state
+with the time constant twake, and g rises from 0 to 1 as that state crosses
+half-way. This gives the dead time in which the transistors' bias chain
+starts. With g at 0, OUT is at VSS and IN returns to OUT through zt, as IN
+does through Rf in the transistors. The model draws idd from VDD, or idd_pd
+while off, times a logistic rise with VDD,
+1 / (1 + exp(-(VDD - vsupply) / wsupply)), and presents IBIAS as a
+resistor rbias.
 
 The model bench (`model` in signoff/pelora.toml, model/fit.tcl) fits every
 parameter at each corner from its own transistor runs on the extracted
-tia_core and tia_bias (dc from -8 to 20 uA, ac at 0 and 4 uA, noise at 0
-and 4 uA, and a step). Zt is the chord over 0 to 4 uA, f0 and q are a
-least-squares fit of the magnitude up to the -3 dB frequency, averaged over
-both light levels, and vlow and the headroom are where OUT stops falling
-and rising. in_psd is set so that the model, with the bench's own VREF and
-photodiode noise, gives the transistors' integrated noise. The bench then
-compiles the model with openvaf, runs it through the same decks and prints
-its errors. The fitted parameters of the front-end run are listed in the
-table below.
+tia_core and tia_bias. Its decks are a DC sweep from -8 to 20 uA, ac at 0
+and 4 uA, noise at 0 and 4 uA up to 2 MHz and at 0 uA up to 100 MHz, a
+0 to 4 uA step, a sweep of VDD from 1.0 V down to 0.1 V at 2 uA and a PD
+release at 2 uA. The fits are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Parameter
+     - Fit
+   * - zt, vos
+     - chord over 0 to 4 uA, and OUT - VREF at 0 uA
+   * - f0, q
+     - least-squares fit of the magnitude up to the -3 dB frequency,
+       averaged over 0 and 4 uA
+   * - tau
+     - low-frequency group delay of the transistors (1 to 30 kHz) less
+       the poles' own 1 / (w0 q)
+   * - vlow, headroom
+     - where OUT stops falling and stops rising in the DC sweep
+   * - en_psd
+     - the model's rise of the squared input noise density over 1 to
+       2 MHz (a + b f^2) set to the transistors'
+   * - in_psd
+     - the transistors' input noise over 1 kHz to 2 MHz, less what the
+       bench's VREF source, the photodiode's shunt and en give the model
+   * - idd, idd_pd
+     - supply current at 0 uA, with PD low and high
+   * - vsupply, wsupply
+     - VDD at half of idd, and the width that puts the model's current on
+       the transistors' at 0.5 V
+   * - vwork
+     - VDD where OUT rises past VDD/2 in the VDD sweep
+   * - twake
+     - the transistors' time from PD's fall to half of OUT's swing, less
+       their step delay, over ln 2, then corrected by one run of the model
+   * - rbias
+     - IBIAS pin voltage over its current at 0 uA
+
+The bench then compiles the model with openvaf, runs it through the same
+decks and prints its errors. The fitted parameters of the front-end run are
+listed in the table below.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 14 14 14 14 14
+
+The model's agreement with the transistors in the same decks is listed in
+the table below. The bandwidth error is the locked row model_bandwidth,
+and the rows model_wide_noise, model_delay, model_wake and
+model_low_supply are own rows of signoff/pelora.toml. The supply current at
+0.5 V is one of the two points that set wsupply, so its row holds the
+compiled model to its card rather than its shape.
 
    * - Parameter
      - tt
@@ -688,17 +744,23 @@ table below.
      - -0.40
      - -0.88
    * - f0 (MHz)
-     - 3.193
-     - 3.322
-     - 2.560
-     - 4.035
-     - 3.114
+     - 3.185
+     - 3.313
+     - 2.553
+     - 4.025
+     - 3.106
    * - q
-     - 0.699
-     - 0.571
+     - 0.701
+     - 0.573
+     - 0.705
      - 0.704
-     - 0.702
-     - 0.853
+     - 0.856
+   * - tau (ns)
+     - 4.36
+     - 3.61
+     - 6.36
+     - 3.50
+     - 5.44
    * - vlow (mV)
      - 3.7
      - 3.1
@@ -712,23 +774,53 @@ table below.
      - 8.4
      - 12.3
    * - sqrt(in_psd) (pA/sqrt(Hz))
-     - 0.583
-     - 0.472
-     - 0.679
-     - 0.506
-     - 0.718
+     - 0.471
+     - 0.389
+     - 0.501
+     - 0.434
+     - 0.564
+   * - sqrt(en_psd) (nV/sqrt(Hz))
+     - 23.8
+     - 18.5
+     - 31.7
+     - 18.0
+     - 30.8
    * - idd (uA)
-     - 259.9
-     - 244.2
-     - 252.1
-     - 266.4
-     - 270.4
+     - 269.1
+     - 253.3
+     - 261.1
+     - 275.6
+     - 279.7
    * - idd_pd (nA)
-     - 41
-     - 3.1
-     - 293
-     - 5.7
-     - 2675
+     - 44.5
+     - 3.45
+     - 303
+     - 11.7
+     - 2.99e+03
+   * - vsupply (V)
+     - 0.579
+     - 0.621
+     - 0.600
+     - 0.553
+     - 0.533
+   * - wsupply (mV)
+     - 45.4
+     - 47.5
+     - 55.7
+     - 45.7
+     - 51.5
+   * - vwork (V)
+     - 0.287
+     - 0.398
+     - 0.259
+     - 0.297
+     - 0.192
+   * - twake (us)
+     - 1.271
+     - 1.468
+     - 1.357
+     - 1.178
+     - 1.033
    * - rbias (kOhm)
      - 500
      - 547
@@ -736,58 +828,32 @@ table below.
      - 462
      - 453
 
-The model's agreement with the transistors in the same decks is listed in
-the table below. The bandwidth error is the locked row model_bandwidth.
+The figures behind the new rows are listed in the table below, from the
+same runs.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 10 10 10 10 10 10
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-     - Limit
-   * - Bandwidth error, worse of 0 and 4 uA (%)
-     - 0.32
-     - 0.26
-     - 1.21
-     - 0.20
-     - 0.44
-     - at most 10
-   * - Integrated noise error (%)
-     - 0.02
-     - 0.02
-     - 0.04
-     - 0.01
-     - 0.01
-     -
-   * - Clip level error (mV)
-     - 0.07
-     - 0.01
-     - 0.09
-     - 0.03
-     - 0.01
-     -
-   * - Step delay error (%)
-     - 8.0
-     - 6.9
-     - 8.9
-     - 8.0
-     - 9.5
-     -
+The model's poles are fitted with the 2 pF photodiode and the 5 pF load of
+section 3, and the model holds for those alone. A larger photodiode or load
+lowers the transistors' bandwidth and raises their peaking, as the
+operating figures of section 4 show, where the model keeps its fitted f0
+and q. The supply ripple and the output impedance do not reach the model
+either, because its OUT is an ideal source. Its step reaches half its swing
+about 2.5 % early at every corner, because tau makes up the group delay at
+low frequency and the transistors' higher poles delay the step a little
+more. Its noise is white in current and voltage, while the transistors show
+flicker noise below about 50 kHz. The model holds IN at VREF even while OUT
+is clipped and leaves the clip at once, where the transistors let IN move
+and take time to recover. On waking, the transistors' OUT overshoots to
+about 1.1 V before it settles, which the model does not. The wake-up gate
+is 0.035 of the state wide at every corner, a width that puts the model's
+settling on the transistors' at tt. The supply current follows one
+logistic through half of idd and through the 0.5 V point. Each corner has
+its own parameters, and only the high clip level, the lowest working supply
+and the supply current follow VDD within a corner.
 
-The model is valid for the photodiode and load of section 3, which its
-poles include. Its step runs 5 to 9 ns ahead of the transistors, because
-the poles above the bandwidth are not modelled. Its noise is white, while
-the transistors show flicker noise below about 50 kHz and a density that
-rises above 500 kHz, and the white level carries the same integral over
-1 kHz to 2 MHz. The model holds IN at VREF even while OUT is clipped and
-leaves the clip at once, where the transistors let IN move and take time
-to recover. Each corner has its own parameters, and only the high clip
-level follows VDD within a corner.
 10. Long records
 ----------------
 

@@ -167,9 +167,10 @@ each repair.
    * - R2.3
      - the model's clip level taken at 8 uA is no clip at ff_hot
      - medium
-     - not built yet. The model bench must sweep to about 20 uA and fail if
-       OUT never stops rising
-     - pending (model)
+     - the model bench sweeps from -8 to 20 uA and fails if OUT never stops
+       rising or falling
+     - row model_bandwidth (the bench prints nothing on such a sweep). Own
+       test cases bench_unclipped and clip_never of the model bench's tests
    * - R2.4
      - Rf taken from a second tia_fb instance carries another mismatch draw
      - medium
@@ -323,6 +324,86 @@ each repair.
        2.09 mV, from -5.56 mV to +3.37 mV. The simulated mismatch draws
        each device alone and sees no neighbours, so this figure is set by
        the area of M3 and M4 and shows no change from the dummies
+
+The rows M1 to M5 come from a review of the model and the datasheet
+against a CI run. Their figures after the repair are from
+`signoff sim signoff/pelora.toml model --corner C` at each corner, on the
+extracted core and bias block, and the figures before it are those of the
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - M1
+     - the model's white input noise holds the transistors' integral over
+       1 kHz to 2 MHz, but their input density rises above the band
+       (0.78 pA at 2 MHz, 3.5 pA at 10 MHz), so any transient-noise use of
+       the model is low: 114 uV rms at OUT from 1 kHz to 500 MHz at tt,
+       against 211 uV on the transistors
+     - medium
+     - an input noise voltage en at the held IN, which the photodiode's
+       capacitance turns into a current as in the transistors, fitted to
+       the rise of the input density from 1 to 2 MHz, with in_psd lowered
+       so that the 1 kHz to 2 MHz integral still holds. The encoder
+       record adds en to its seeded noise
+     - row model_wide_noise, output noise from 1 kHz to 100 MHz: 199.4 uV
+       on the transistors and 198.3 uV on the model at tt, and at most
+       2.78 % apart (ff_hot) over the corners. en is 18.0 to 31.7 nV per
+       root Hz
+   * - M2
+     - the poles are fitted to the magnitude alone, so the model's group
+       delay is 4 to 6.5 ns short and its step delay 6.8 % to 9.1 % early
+       at every corner (tt 7.97 %, 72.1 against 78.4 ns)
+     - medium
+     - a first-order all-pass on one more node, with tau set to the
+       transistors' low-frequency group delay less the poles' 1 / (w0 q)
+     - row model_delay, at most 2.60 % over the corners (tt, 76.3 against
+       78.4 ns), with tau from 3.50 ns (ff_cold) to 6.36 ns (ss_hot).
+       model_bandwidth is unchanged, 1.21 % at worst (ss_hot)
+   * - M3
+     - the model draws 132 uA at VDD = 0 and 243 uA at 0.1 V, against
+       0.8 nA and 1.2 uA on the transistors, its OUT reaches 0.49 V 11 ns
+       after PD falls where the transistors take 0.64 us, and it holds IN
+       at VREF under PD where the transistors' IN falls to -0.2 V
+     - medium
+     - the supply current scaled by a logistic rise with VDD, the enable
+       by the lowest working supply, a wake-up state that switches the
+       front end on as it crosses half-way, and IN released to OUT through
+       zt while off
+     - rows model_wake (PD release to within 4 mV at 2 uA, at most 14.6 %
+       apart, ff_hot) and model_low_supply (at 0.5 V, within 0.0001 uA at
+       every corner, one of the two points of the fit). At tt and 0.1 V
+       the model draws 1.2 pA and the transistors 0.87 uA, and under PD
+       at 2 uA the model's IN sits at -0.199 V and the transistors' at
+       -0.183 V
+   * - M4
+     - IN and OUT are ideal sources in the model, so the photodiode's and
+       the load's capacitance, the supply ripple and the output impedance
+       do not reach it (1 to 8 pF of photodiode move the transistors from
+       3.02 to 2.46 MHz at tt, the model stays at 3.16 MHz)
+     - low
+     - the model's header and section 9 of the datasheet say that the
+       model holds for the 2 pF photodiode and 5 pF load alone. The
+       operating figures of section 4 of the datasheet give the
+       transistors' bandwidth and peaking against both
+     - none by a row; the statement stands in the model's source
+   * - M5
+     - the DC record ran on the model, which is zt times the photocurrent
+       below its knee, so its 0.0001 % chord error and its "no clip below
+       6 uA" held by construction
+     - medium
+     - the DC record runs on the transistors at all five corners, with the
+       chord taken against Rf's own value, and the model's chord is
+       labelled as the model's
+     - `make records`: largest chord error -0.315 % (ff_hot) against Rf's
+       own value, no clip below 6 uA at any corner, and the model 3.75 mV
+       above the transistors at 6 uA and ss_hot
 
 2. Checks run once
 ------------------
