@@ -92,6 +92,10 @@ but no wire loads inside the blocks.
 | startup | at most 20 us | 1.82 us | ss_hot | met on the schematic | |
 | bandwidth_0v9 (stretch) | at least 2 MHz | 3.15 MHz | tt, 0.9 V | met on the schematic (stretch) | 3.14 MHz |
 | model_bandwidth | at most 10 % | 1.21 % | ss_hot | met on the schematic | |
+| model_wide_noise (own) | at most 10 % | 2.78 % | ff_hot | met on the schematic | |
+| model_delay (own) | at most 3 % | 2.60 % | tt | met on the schematic | |
+| model_wake (own) | at most 20 % | 14.6 % | ff_hot | met on the schematic | |
+| model_low_supply (own) | at most 1 uA | 0.00002 uA | ss_hot | met on the schematic | |
 | alc_function_tt | at most 1 LSB | 0.44 LSB | tt | met on the schematic | |
 | alc_function | at most 1 LSB | 0.47 LSB | ss_hot | met on the schematic | |
 | sar_bench | 0 failures | 0 | Icarus | met | |
@@ -143,7 +147,7 @@ in the same run.
 | Fault | Slip | Caught by |
 |---|---|---|
 | acm_tail_inputs_swapped | acm_amp's inputs swapped in acm_tail, so the tail loop has positive feedback | copy_tail_mean |
-| cf_twice_its_units | Cf drawn at twice its unit's area, which halves the bandwidth and moves the model's f0 | bandwidth |
+| cf_twice_its_units | Cf drawn at twice its unit's area, which about halves the bandwidth by damping the loop | bandwidth |
 | core_rail_without_ties | the second stage's substrate tie strip in the core drawn as bare Metal1, without ties | own LU.b measurement |
 | sar_keeps_bit_on_wrong_sense | the search keeps a trial's bit when the comparator says OUT is below IN | sar_bench |
 
@@ -221,16 +225,21 @@ and bias_sinks at 0.60 % (ff with wcs passives at 1.32 V and 105 C) at worst.
 
 model/pelora_tia.va is a Verilog-A model of the front end for OpenVAF, with
 the ports of pelora_tia. It holds IN at VREF and gives OUT through the
-transimpedance and two poles, clipped softly between a low level and a
-headroom below VDD, with white input noise current, the supply current and
-power-down. The model bench (`model` in signoff/pelora.toml, run by
-model/fit.tcl) fits its parameters at each corner from its own transistor
-runs on the extracted core and bias block, compiles it with openvaf and runs it through
-the same decks. Its bandwidth is within 1.21 % of the transistors at every
-corner (row model_bandwidth), its integrated noise within 0.04 % and its
-clip levels within 0.1 mV. Its step runs 7 % to 10 % early, because the
-poles above the bandwidth are not modelled. The fitted parameters of every
-corner are listed in the datasheet.
+transimpedance, two poles and an all-pass for the delay of the poles above
+the band, clipped softly between a low level and a headroom below VDD. It
+has a white input noise current and an input noise voltage at IN, the
+supply current with its rise over VDD, a wake-up state after power-down,
+and releases IN while off. The model bench (`model` in signoff/pelora.toml,
+run by model/fit.tcl) fits its parameters at each corner from its own
+transistor runs on the extracted core and bias block, compiles it with
+openvaf and runs it through the same decks. Its bandwidth is within 1.21 %
+of the transistors at every corner (row model_bandwidth), its output noise
+from 1 kHz to 100 MHz within 2.8 % (model_wide_noise), its step delay
+within 2.6 % (model_delay), its wake-up after PD within 14.6 %
+(model_wake) and its supply current at 0.5 V within 1 uA
+(model_low_supply). The model holds for the 2 pF photodiode and 5 pF load
+of the testbenches alone. The fitted parameters of every corner are listed
+in the datasheet.
 
 Records too long for CI are written by `make records` and kept in
 doc/records/. The DC transfer from 0 to 6 uA in 10 nA steps runs on the
