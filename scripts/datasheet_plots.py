@@ -8,7 +8,6 @@
 # or a garbled file leaves the old plots in place.
 
 import os
-import re
 import sys
 import tomllib
 import warnings
@@ -98,21 +97,6 @@ def read_table(folder, name):
     return table
 
 
-def read_white_level(folder):
-    path = os.path.join(folder, "pelora_tia_model.spice")
-    if not os.path.isfile(path):
-        fail(f"missing file {path}")
-    with open(path) as file:
-        match = re.search(r"^\+\s*in_psd\s*=\s*(\S+)\s*$", file.read(), re.MULTILINE)
-    try:
-        psd = float(match.group(1))
-    except (AttributeError, ValueError):
-        psd = numpy.nan
-    if not (numpy.isfinite(psd) and psd > 0):
-        fail(f"{path}: no positive in_psd")
-    return numpy.sqrt(psd)
-
-
 def read_run(run, corners):
     data = {}
     for corner in corners:
@@ -125,7 +109,7 @@ def read_run(run, corners):
             "ac":       read_table(transistors, "ac_0ua.txt"),
             "model_ac": read_table(model, "ac_0ua.txt"),
             "noise":    read_table(transistors, "noise_0ua.txt"),
-            "white":    read_white_level(folder),
+            "model_noise": read_table(model, "noise_0ua.txt"),
         }
         if corner in COMPARED:
             data[corner]["dc"]         = read_table(transistors, "dc.txt")
@@ -193,14 +177,14 @@ def plot_noise(data, corners, folder):
     figure, axes = frame(
         "Input-referred noise at 0 \u00b5A, transistors at five corners",
         f"{SOURCE}\n{TRANSISTORS} {MODEL}, "
-        "white level \u221ain_psd of pelora_tia_model.spice.")
+        "in_psd and en_psd of pelora_tia_model.spice.")
     for corner, label in corners.items():
         table = data[corner]["noise"]
         axes.loglog(table[:, 0], table[:, 1] * 1e12,
                     color=COLOURS[corner], linewidth=1.2, label=label)
-    axes.axhline(data[noisiest]["white"] * 1e12, color=COLOURS[noisiest],
-                 linestyle="--", linewidth=1.2,
-                 label=f"model white level, {noisiest}")
+    table = data[noisiest]["model_noise"]
+    axes.loglog(table[:, 0], table[:, 1] * 1e12, color=COLOURS[noisiest],
+                linestyle="--", linewidth=1.2, label=f"model, {noisiest}")
     axes.set_xlim(1e3, 2e6)
     axes.set_ylim(0.3, 5)
     axes.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
