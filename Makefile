@@ -84,6 +84,7 @@ test: netlist
 	tclsh tests/run.tcl
 	tclsh tests/model_test.tcl
 	tclsh tests/records_test.tcl
+	tclsh tests/operating_test.tcl
 	bash tests/sar/cases.sh
 
 # The rule script reads each top cell before EXTBlock is added, which neither rule
@@ -185,3 +186,26 @@ records: netlist layout records-test
 
 records-test:
 	tclsh tests/records_test.tcl
+
+# ----------------------------------------------------------------------------
+# Operating figures
+# ----------------------------------------------------------------------------
+# Outside CI. The model bench's run folder of each corner holds the corner's
+# header and the extracted netlists. It is made as by make records, and made
+# again only when its inputs are newer than its stamp.
+
+OPERATING_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+OPERATING_FITS    := $(OPERATING_CORNERS:%=build/records/%/fit.done)
+
+.PHONY: operating operating-test
+
+operating: netlist layout operating-test $(OPERATING_FITS)
+	tclsh records/operating.tcl build/records doc/records/operating.rst
+
+build/records/%/fit.done: build/layout/built $(NETLISTS) spice/pelora_tia.spice \
+		signoff/pelora.toml model/fit.tcl model/measure.tcl
+	signoff sim signoff/pelora.toml model --corner $* --out build/records/$*/fit -j 1
+	touch $@
+
+operating-test:
+	tclsh tests/operating_test.tcl
