@@ -608,10 +608,10 @@ proc document {headers results dc_runs drift span commit} {
     append text "\n" [section 3 "Supply rejection"]
     append text "\n" [paragraph "VDD carried 1 V of AC at 0 uA, with the bias\
         source hanging from VDD as in every testbench. The rejection is\
-        -20 log10 |V(OUT)/V(VDD)|, so a larger figure is better. The lowest\
-        rejection over [number %g [expr {$psrr_from / 1e3}]] kHz to\
-        [number %g [expr {$psrr_to / 1e6}]] MHz is taken at the sweep's points,\
-        50 a decade. The figures are listed in the table below."]
+        -20 log10 of the magnitude of V(OUT)/V(VDD), so a larger figure is\
+        better. The lowest rejection over [number %g [expr {$psrr_from / 1e3}]] kHz\
+        to [number %g [expr {$psrr_to / 1e6}]] MHz is taken at the sweep's\
+        points, 50 a decade. The figures are listed in the table below."]
     set rows {}
     foreach corner $corners {
         set psrr [dict get $results $corner psrr]
@@ -621,7 +621,7 @@ proc document {headers results dc_runs drift span commit} {
             [number %.2f [expr {[dict get $psrr worst_frequency] / 1e6}]]
         lappend rows $row
     }
-    append text "\n" [list_table "16 14 14 14 14 14 14" \
+    append text "\n" [list_table "20 16 16 16 16 16" \
         {Corner "1 kHz (dB)" "100 kHz (dB)" "1 MHz (dB)" "Lowest (dB)" "At (MHz)"} $rows]
 
     # output impedance
