@@ -352,6 +352,211 @@ OUT rises with the photocurrent until it is within the highest-output
 figure of VDD, which it reaches near 6.2 uA at ss_hot and 9.0 uA at tt.
 Past that point IN is no longer held at VREF.
 
+4.1 Operating figures
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures of this subsection come from one run of `make operating` at
+commit 7cbda10, which places the front end with tia_core and tia_bias
+extracted and the ALC idle at the five corners above. Every figure of that
+run is kept in the generated record Operating figures of the front end.
+Unless a row says otherwise, the front end ran at 0 uA with the sources and
+loads of section 3. The run holds no noise or transient analysis.
+
+The bandwidth against the photodiode capacitance and the load at OUT is
+listed in the table below. The highest peaking comes from ff_hot wherever
+the response peaks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 14 18 24
+
+   * - Photodiode (pF)
+     - Load (pF)
+     - Lowest bandwidth (MHz)
+     - At corner
+     - Bandwidth at tt (MHz)
+     - Highest peaking (dB)
+   * - 1
+     - 1
+     - 2.34
+     - ss_cold
+     - 2.95
+     - 0.00
+   * - 1
+     - 5
+     - 2.36
+     - ss_cold
+     - 3.02
+     - 0.00
+   * - 1
+     - 20
+     - 2.47
+     - ss_cold
+     - 3.34
+     - 0.00
+   * - 2
+     - 1
+     - 2.45
+     - ss_hot
+     - 3.07
+     - 0.38
+   * - 2
+     - 5
+     - 2.51
+     - ss_hot
+     - 3.14
+     - 0.46
+   * - 2
+     - 20
+     - 2.74
+     - ss_cold
+     - 3.47
+     - 0.88
+   * - 4
+     - 1
+     - 2.31
+     - ss_hot
+     - 2.89
+     - 1.72
+   * - 4
+     - 5
+     - 2.35
+     - ss_hot
+     - 2.94
+     - 1.89
+   * - 4
+     - 20
+     - 2.49
+     - ss_hot
+     - 3.12
+     - 2.65
+   * - 6
+     - 1
+     - 2.11
+     - ss_hot
+     - 2.64
+     - 2.82
+   * - 6
+     - 5
+     - 2.14
+     - ss_hot
+     - 2.67
+     - 3.02
+   * - 6
+     - 20
+     - 2.22
+     - ss_hot
+     - 2.78
+     - 3.90
+
+The other operating figures of the same run are listed in the table below.
+The supply rejection is -20 log10 of the magnitude of V(OUT)/V(VDD), with
+the bias source hanging from VDD, and the output impedance includes the
+5 pF load. The
+linear output range is OUT - VREF where the chord error against the
+small-signal line first reaches 0.5 %, and at every run it lies below the
+clip, which is the highest OUT - VREF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 10 10 10 8 26
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Conditions
+   * - Supply rejection at 1 kHz
+     - 98.4
+     - 106.7
+     - 112.9
+     - dB
+     -
+   * - Supply rejection at 100 kHz
+     - 67.8
+     - 71.7
+     - 73.2
+     - dB
+     -
+   * - Supply rejection at 1 MHz
+     - 30.9
+     - 34.9
+     - 36.9
+     - dB
+     -
+   * - Lowest supply rejection, 1 kHz to 100 MHz
+     - 12.6
+     - 14.7
+     - 17.1
+     - dB
+     - 6.3 MHz to 10.5 MHz
+   * - Output impedance at 1 kHz
+     - 9.5
+     - 14.4
+     - 23.8
+     - Ohm
+     - 5 pF load included
+   * - Output impedance at 1 MHz
+     - 34.3
+     - 59.7
+     - 106.9
+     - Ohm
+     - 5 pF load included
+   * - Output impedance at 10 MHz
+     - 356.1
+     - 445.2
+     - 553.4
+     - Ohm
+     - 5 pF load included
+   * - Linear output range at 1.0 V, OUT - VREF
+     - 660.2
+     - 681.2
+     - 691.6
+     - mV
+     - tt at 27 C, ss_cold, ss_hot
+   * - Linear output range at 1.2 V, OUT - VREF
+     -
+     - 887.2
+     -
+     - mV
+     - tt at 27 C
+   * - Linear output range at 1.32 V, OUT - VREF
+     - 979.1
+     - 1008.3
+     - 1011.1
+     - mV
+     - tt at 27 C, ff_cold, ff_hot
+   * - Clip, highest OUT - VREF
+     - 693.3
+     - 892.3
+     - 1011.6
+     - mV
+     - each corner at its own VDD
+   * - Transimpedance drift, chord over 0 to 4 uA, -40 C to 105 C
+     -
+     - 160
+     -
+     - ppm/K
+     - tt at 1.2 V
+   * - Bias current with 2 MHz and 50 deg or more at every corner
+     - 0.8
+     - 1
+     - 1.5
+     - uA
+     - 1.5 uA is the end of the sweep
+
+The transimpedance chord at tt and 1.2 V rises from 98.66 kOhm at -40 C
+to 99.53 kOhm at 27 C and 100.97 kOhm at 105 C, or 130 ppm/K below 27 C
+and 185 ppm/K above it. The bias current is bounded below by the phase
+margin at ff_hot, 49.8 deg at 0.7 uA, while the lowest bandwidth of the
+sweep is 2.18 MHz at ss_hot and 0.5 uA. The bias sweep ran from 0.5 uA to
+1.5 uA in 0.1 uA steps with the loop gain taken by the Tian probe of the
+loop testbench.
+
+The photodiode's own shot noise is not included in the noise figures of
+this datasheet.
+
 5. Power-down and start-up
 --------------------------
 

@@ -62,3 +62,45 @@ The encoder pattern is the encoder testbench's, 0 to 4 uA at 250 kHz with 20 ns 
 | card_garbled | zt typed with a letter l | Fails |
 | card_no_psd | No in_psd | Fails |
 | card_no_en | No en_psd | Fails |
+
+## 4. Operating record
+
+The operating record holds the figures that a user of the front end needs beyond the datasheet's rows, run on the transistors (tia_core and tia_bias extracted, the ALC's DAC, comparator and standard cells as schematics) rather than on the model. `make operating` makes the model bench's run folder at each of the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot) with the same `signoff sim` command as `make records`, and makes it again only when the netlists, the layout, the top or the model bench are newer than its stamp build/records/C/fit.done. It then runs one script for all corners:
+
+    tclsh records/operating.tcl build/records doc/records/operating.rst
+
+operating.tcl reads the corner's header and the extracted netlists from build/records/C/fit/spec/model/C/ and runs the decks below in build/records/C/operating/. Every run folder gets the kit's start-up file with `set num_threads=1`, a copy of the header with the run's supply and temperature, and a fixture.spice that places the front end as in dc_transfer.sp. The decks that sweep a list read it from a settings.inc that the script writes, so the lists are set once, in the script. A missing file, an ngspice error, an unread output or a run whose read-back temperature or supply differs from the one asked for writes no record and exits with 2.
+
+With the five run folders already made, the script took about 16 min on one thread, most of it in the bias sweeps, and each run folder that has to be made adds about a minute.
+
+| Deck | Runs | Figures |
+|---|---|---|
+| operating_ac.sp | 0 uA, photodiode of 1, 2, 4 and 6 pF against loads of 1, 5 and 20 pF | -3 dB bandwidth and peaking |
+| operating_psrr.sp | 1 V of AC on VDD, 1 kHz to 100 MHz | rejection at 1 kHz, 100 kHz and 1 MHz, and its lowest value |
+| operating_zout.sp | 1 A of AC into OUT with the 5 pF load in place | impedance at 1 kHz, 1 MHz and 10 MHz |
+| operating_dc.sp | 0 to 15 uA in 10 nA steps at every corner, at tt with 1.0 V and 1.32 V, and at tt with -40 C and 105 C | linear range, clip, chord from 0 to 4 uA and its drift |
+| operating_bias.sp | IBIAS from 0.5 to 1.5 uA in 0.1 uA steps, pelora_tia_fe with the Tian probe of bench/tian.inc | bandwidth, peaking, phase margin and error against Rf |
+
+Each deck writes its vectors with wrdata, and the measures are made in Tcl. The bandwidth and the peaking use the procedures of the model bench. The linear range ends where the chord error against the small-signal line (through the dark point, with the chord slope to 0.5 uA) first reaches 0.5 %. The sweep must end with OUT flat, past the clip. The phase margin is 180 deg plus the loop gain's phase where its magnitude first falls through one, and a loop gain that starts more than 90 deg from zero phase is refused.
+
+`tclsh tests/operating_test.tcl`, run by `make test` and ahead of `make operating`, tests these measures without a simulation. Each case in tests/cases/operating/ names a measure, settings of a synthetic input written to build/tests/operating/ in wrdata's layout, and the figures expected within an absolute tolerance, or `fails`. `garble nan N` puts nan in line N of the written input and `garble cut N` cuts that line short. The report and the exit status follow records_test.tcl, with the listed misses in tests/cases/operating/misses.txt. The cases are listed below.
+
+| Measure | Cases | Known answer |
+|---|---|---|
+| response | response_flat, response_peaked | Two poles of Q 0.7071 at 2 MHz, 3.0 dB down at 1.99763 MHz without peaking, and of Q 1 at 1 MHz, 1.27119 MHz and 1.249 dB |
+| response | response_no_fall, response_garbled, response_missing | Fails |
+| rejection | rejection_worst_last, rejection_worst_first, rejection_worst_middle | Lowest rejection at 100 MHz (39.957 dB), at 1 kHz (40.043 dB) and at 1 MHz (20 dB), with the three spot values |
+| rejection | rejection_short_sweep, rejection_garbled | Fails |
+| impedance | impedance_rising | 15 Ohm with a zero at 300 kHz, 15.00008, 52.2015 and 500.225 Ohm |
+| impedance | impedance_missing | Fails |
+| loop | loop_45, loop_60 | 44.9996 deg at 798.124 kHz and 59.9999 deg at 460.715 kHz, the loop testbench's own cases |
+| loop | loop_reversed, loop_below_one, loop_garbled | Fails |
+| chord | chord_in_rises, chord_in_falls | IN moving 1 kOhm with the photocurrent, +1.0102 % and -0.9902 % |
+| chord | chord_worst_first, chord_worst_last | Largest error at 0.5 uA (+0.1101 %) and at 4 uA (-0.2394 %) |
+| chord | chord_garbled | Fails |
+| linear | linear_compressing, linear_expanding | OUT = 0.3 V + 100 kOhm (i - 1000 i^2) clipped at 0.9 V reaches -0.5 % at 5.4975 uA, and with + 1000 i^2 reaches +0.5 % at 5.5025 uA |
+| linear | linear_no_clip, linear_wrong_temperature, linear_garbled, linear_missing | Fails |
+| drift | drift_positive, drift_negative, drift_bowed | +150, -300 and a bowed 111 ppm/K (33 cold, 178 hot) |
+| drift | drift_wrong_temperature | Fails |
+| span | span_low_first, span_low_last, span_both_ends, span_margin_last | Allowed IBIAS span with the failing corner first or last, and an end open where the sweep ends |
+| span | span_nominal_fails, span_short | Fails |
