@@ -19,12 +19,15 @@ xdut vdd vss ibias vref in out pd alc pelora_tia_idle
 * seed from the first seed option of the deck. The voltage noise en reaches
 * IN through the photodiode's 2 pF of bench/sources.inc, so it enters as the
 * current of 2 pF driven by en, which fen copies into IN without adding
-* capacitance there. Its samples are offset by 5 ns, because two trrandom
-* sources that step at the same instants stop the transient on the model
-* with a time step too small.
+* capacitance there. en is smoothed by 5 ns (32 MHz), and its samples are
+* offset by 5 ns, because the current spikes of its bare steps, and two
+* trrandom sources that step at the same instants, each stop the transient
+* on the model with a time step too small.
 inoise 0 in dc 0 trrandom(2 10n 0 {noise_sigma} 0)
 ven    en 0 dc 0 trrandom(2 10n 5n {en_sigma} 0)
-cen    en enx 2p
+ren    en enf 1k
+cenf   enf 0 3p
+cen    enf enx 2p
 venx   enx 0 0
 fen    0 in venx 1
 

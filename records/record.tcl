@@ -899,8 +899,8 @@ proc record_encoder {corner fit output command} {
         transient, so a current source at IN adds it as gaussian samples every\
         [number %.0f [expr {1e9 * $noise_step}]] ns, with sigma =\
         sqrt(in_psd / (2 dt)). The input voltage noise en is drawn the same way\
-        from en_psd and enters IN as the current 2 pF d(en)/dt, through the\
-        photodiode's capacitance. The deck ran twice with the same seed, and the\
+        from en_psd, smoothed by 5 ns, and enters IN as the current 2 pF d(en)/dt,\
+        through the photodiode's capacitance. The deck ran twice with the same seed, and the\
         two waveforms were compared. The table gives the sources."]
     append text "\n" [list_table "50 50" {Figure Value} [list \
         [list "in_psd (A^2/Hz)" [format %.4g $psd]] \

@@ -33,7 +33,7 @@ The DC figures are those of the transistors. The chord error is the slope from t
 
 Below its knee the model gives zt times the photocurrent exactly, and the model bench takes zt from the transistors' chord to 4 uA. The model's chord error against its card's zt is therefore near zero by construction. The DC record gives it, with the model's clip, only as the model's own figures.
 
-The encoder pattern is the encoder testbench's, 0 to 4 uA at 250 kHz with 20 ns edges. The model's white_noise is silent in a transient, so the deck adds a current source at IN with trrandom gaussian samples every 10 ns of sigma = sqrt(in_psd / (2 x 10 ns)), seeded by the first `.option seed` of the deck. The model's input voltage noise en is drawn the same way from en_psd and enters IN as the current 2 pF d(en)/dt, which is what it gives through the photodiode's capacitance in the model. Its samples fall 5 ns after those of the current noise, because two trrandom sources that step at the same instants stop the model's transient with a time step too small. Input edges are the crossings of half the input's swing. Each settled level is OUT averaged over the 200 ns before the next input edge starts, and each step between two levels is compared with 4 uA through the card's zt. The worst error is held to the function row's limit of 1 %, and the typical error is the median magnitude. Each delay runs from the input's 50 % point to OUT's crossing of the middle between the levels on either side of the edge. The transient runs with a 10 ns step, which at tt puts every delay about 0.1 ns later on the model and 0.04 ns later on the transistors than a 1 ns step does.
+The encoder pattern is the encoder testbench's, 0 to 4 uA at 250 kHz with 20 ns edges. The model's white_noise is silent in a transient, so the deck adds a current source at IN with trrandom gaussian samples every 10 ns of sigma = sqrt(in_psd / (2 x 10 ns)), seeded by the first `.option seed` of the deck. The model's input voltage noise en is drawn the same way from en_psd and enters IN as the current 2 pF d(en)/dt, which is what it gives through the photodiode's capacitance in the model. It is smoothed by 5 ns (32 MHz, above which the model's response has fallen by more than 20 dB), and its samples fall 5 ns after those of the current noise, because the current spikes of its bare steps, and two trrandom sources that step at the same instants, each stop the model's transient with a time step too small. Input edges are the crossings of half the input's swing. Each settled level is OUT averaged over the 200 ns before the next input edge starts, and each step between two levels is compared with 4 uA through the card's zt. The worst error is held to the function row's limit of 1 %, and the typical error is the median magnitude. Each delay runs from the input's 50 % point to OUT's crossing of the middle between the levels on either side of the edge. The transient runs with a 10 ns step, which at tt puts every delay about 0.1 ns later on the model and 0.04 ns later on the transistors than a 1 ns step does.
 
 ## 3. Tests
 
