@@ -1179,8 +1179,8 @@ No figure of the records misses a limit of the specification.
 
 `make check`, which CI runs on every change, builds the netlists and the
 layout and runs the own known-answer tests of the bench measurements, the
-model fit, the records, the search logic's testbench script and the
-layout rule script. It then runs `signoff
+model fit, the records, the operating record, the search logic's testbench
+script and the layout rule script. It then runs `signoff
 run` on each configuration in signoff/ (pelora.toml, tia_core.toml,
 tia_bias.toml and acm_out.toml) and the own measurement of LU.b and the
 wide-line spacing rules on tia_core and tia_bias. The release bars

@@ -255,7 +255,8 @@ build/layout and writes the GDS that signoff reads (with EXTBlock over the
 rppd bodies). `make check` builds everything, runs the own tests of the
 testbenches' measurements (`tclsh tests/run.tcl`), of the model fit
 (`tclsh tests/model_test.tcl`), of the records (`tclsh
-tests/records_test.tcl`), of the search logic's testbench script (`bash
+tests/records_test.tcl`), of the operating record (`tclsh
+tests/operating_test.tcl`), of the search logic's testbench script (`bash
 tests/sar/cases.sh`) and of the rule measurement, runs `signoff run` on
 each configuration in signoff/ (pelora, tia_core, tia_bias and acm_out) and
 the rule measurement on tia_core and tia_bias, and prints signoff/pending.
@@ -271,7 +272,8 @@ signoff/pending:
 pelora:spec:alc_noise        1.93 nA at ss_hot to 1.98 nA at ff_hot against 1.6 nA after three recorded attempts (design failures, item 27): the DAC's units at gm/ID near 7 /V and its mirrored reference; source-degenerated upper bits come next
 ```
 
-Outside CI, `make records` writes the long records, `make plots` the
+Outside CI, `make records` writes the long records, `make operating` the
+operating figures of the front end at the five corners, `make plots` the
 datasheet plots (with matplotlib from PyPI in build/venv) and
 `make crossings` the crossings report.
 
