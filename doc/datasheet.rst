@@ -1063,8 +1063,8 @@ encoder record drives the fitted model with 2000 edges at tt and ss_hot and
 checks one edge against the transistors. Each record names its corner and
 command and lists its misses.
 
-The DC records were written by `make records ENCODER_CORNERS=` at commit
-8c2415e, which ran the model bench at each corner and then
+The DC records were written by `make records` at commit 88a8332, which ran
+the model bench at each corner and then
 `tclsh records/record.tcl dc_transfer C build/records/C/fit
 doc/records/dc_transfer_C.rst`. The chord error is taken against Rf's own
 value at each point, as the zt_error row takes it. Below its knee the model
@@ -1133,9 +1133,12 @@ is taken in 0.5 uA steps. At ss_hot the transistors compress above 5 uA,
 2.8 mV below their best line at 6 uA, while the model's knee is narrower,
 so the model reads 3.75 mV high there. No corner clips below 6 uA.
 
-The encoder records were not rerun. They come from an earlier
-`make records` at tt and ss_hot on this design, whose fits equal those of
-the front-end run, and their main figures are listed in the table below.
+The encoder records were written by `tclsh records/record.tcl encoder C
+build/records/C/fit doc/records/encoder_C.rst` at tt and ss_hot at commit
+2827fd1, on the model fitted by the `make records` run of the DC records.
+The seeded noise now carries the model's en as well as in_psd, so the
+edges spread about 1.7 times wider than with in_psd alone (35 ps of sigma
+at tt before). The main figures are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1147,29 +1150,29 @@ the front-end run, and their main figures are listed in the table below.
      - View
    * - 2000 edges at 250 kHz with seeded input noise, worst settled error
        (%)
-     - 0.101
-     - 0.108
+     - 0.134
+     - 0.140
      - model
    * - Same pattern, typical settled error (%)
-     - 0.019
      - 0.022
+     - 0.023
      - model
    * - Same pattern, edge delay, mean (ns)
-     - 71.92
-     - 89.41
+     - 76.36
+     - 95.92
      - model
    * - Same pattern, edge delay, sigma and peak-to-peak, larger of rising
        and falling edges (ps)
-     - 35 and 238
-     - 44 and 285
+     - 59 and 403
+     - 72 and 583
      - model
    * - Step of one edge, model against transistors (mV)
      - +0.000
      - +0.001
      - model, extracted
    * - Delay of one edge, model against transistors (ns)
-     - -6.3
-     - -8.8
+     - -1.96
+     - -2.44
      - model, extracted
 
 No figure of the records misses a limit of the specification.
