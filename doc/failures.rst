@@ -338,3 +338,37 @@ clamp to VSS fixed the operating point but drew 13 nA out of IN through the
 off switch at ff_hot, 1.2 mV at OUT. A PMOS clamp now pulls both gates to
 VDD in power-down, so the off switch's gate stands 0.3 V below IN and OUT
 at 0 uA is back at 299.12 mV at ff_hot.
+
+32. Supply sweep of the model bench that stalled at -40 C
+---------------------------------------------------------
+
+The first sweep of VDD ran up from 0 V. At ss_cold every point below about
+0.3 V had a singular matrix, because the bias chain is fully off at -40 C,
+and each went through gmin and source stepping to ngspice's transient
+fallback, so the sweep had not ended after several minutes. A sweep down
+to 0.2 V avoided that but missed ff_hot, which still works at 0.2 V. The
+sweep now runs down from 1.0 V to 0.1 V with a 1 TOhm shunt at every node,
+which changes the supply current by picoamperes and ends in 26 s at
+ss_cold.
+
+33. Encoder record that stopped on the repaired model
+-----------------------------------------------------
+
+With the model's en added to the seeded noise, the encoder record stopped
+with a time step too small at OUT. Two trrandom sources that step at the
+same instants stopped it at 20 ns even with both sigmas at zero, and once
+they were offset by 5 ns, the current spikes of en's bare 0.1 ns steps
+through 2 pF stopped it at 1.6 ms. en is now smoothed by 5 ns before it
+reaches IN, its samples fall 5 ns after the current noise's, and the tt
+record runs through its 2000 edges.
+
+34. Powered-down operating point at ss_cold
+-------------------------------------------
+
+The start-up bench found its powered-down operating point at ss_cold only
+through ngspice's transient fallback. A .nodeset on IN and OUT, on groups
+of nodes, and on every node at the DC solution to six digits left the
+fallback in place, because the last Newton solve of gmin stepping needs
+more than the default 100 iterations there. The bench and the model's PD
+release deck set itl1 to 2000, and the point is found directly (settling
+1.69 us, against 1.70 us through the fallback).
