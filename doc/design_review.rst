@@ -193,7 +193,7 @@ each repair.
        out_loop 63.1 deg at ss_bcs_cold_1v0, startup at most 1.63 us, and
        bias_sinks at most 0.60% at ff_wcs_hot_1v32. The startup bench's
        powered-down operating point converged only by ngspice's transient
-       fallback
+       fallback in that run, which came before D2
    * - CR2
      - acm_amp's NMOS pair sits near its VDSAT (DR1), and a skewed process
        at 1.0 V can push it further into the linear region, where the
@@ -404,6 +404,41 @@ review.
      - `make records`: largest chord error -0.315 % (ff_hot) against Rf's
        own value, no clip below 6 uA at any corner, and the model 3.75 mV
        above the transistors at 6 uA and ss_hot
+
+The datasheet's own repairs from the same review are listed in the table
+below, with the runs that made their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - D1
+     - the datasheet gave none of the operating figures that a user of a
+       transimpedance amplifier expects beyond the specification's rows
+     - medium
+     - `make operating` runs the front end with the core and bias block
+       extracted at the five corners and writes a generated record, and
+       section 4.1 of the datasheet gives its main figures
+     - `make operating`: bandwidth 2.11 MHz at worst over 1 to 6 pF of
+       photodiode and 1 to 20 pF of load (ss_hot, 6 pF and 1 pF), supply
+       rejection 30.9 dB at 1 MHz and 12.6 dB at worst, output impedance
+       up to 553 Ohm at 10 MHz, linear range 660 mV at 1.0 V, drift
+       +160 ppm/K, and IBIAS from 0.8 to 1.5 uA. The offset sigma and a
+       sentence on the photodiode's shot noise stand in section 4
+   * - D2
+     - the start-up figure at ss_cold came from an operating point that
+       converged only through ngspice's transient fallback
+     - low
+     - itl1 raised to 2000 in the start-up bench, after no .nodeset
+       helped (design failures, item 34)
+     - row startup: `signoff sim signoff/pelora.toml startup --corner
+       ss_cold` finds the point directly and settles in 1.69 us (1.70 us
+       through the fallback)
 
 2. Checks run once
 ------------------
