@@ -16,8 +16,9 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+DOCS     := $(wildcard doc/*.rst doc/records/*.rst)
 
-.PHONY: all netlist rtl layout check test rules rules-test signoff release pending clean
+.PHONY: all netlist rtl layout check test docs rules rules-test signoff release pending clean
 
 all: netlist rtl layout
 	@for bench in dc ac encoder; do \
@@ -86,6 +87,14 @@ test: netlist
 	tclsh tests/records_test.tcl
 	tclsh tests/operating_test.tcl
 	bash tests/sar/cases.sh
+	$(MAKE) --no-print-directory docs
+
+# Each document must parse without a warning of docutils, so that no table
+# of the datasheet or the records is lost to an edit. The system python3
+# carries docutils (.ci/run installs python3-docutils).
+docs:
+	python3 tests/doc_check_test.py
+	python3 scripts/doc_check.py $(DOCS)
 
 # The rule script reads each top cell before EXTBlock is added, which neither rule
 # looks at.

@@ -329,7 +329,8 @@ foreach crossing $crossings {
     foreach row $main_names { lappend line [dict get $table $row $crossing] }
     lappend lines $line
 }
-lappend doc [list_table "20 12 12 12 12 12 12 12" $header $lines]
+# one width for the crossing and one for each row of main_rows
+lappend doc [list_table [join [concat 20 [lrepeat [llength $main_names] 12]]] $header $lines]
 
 # misses
 lappend doc [section 3 Misses]

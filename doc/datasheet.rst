@@ -139,11 +139,12 @@ also those of the testbenches in bench/.
 -----------------------------
 
 The figures of sections 4, 5, 6 and 9 come from one whole run of
-`signoff run signoff/pelora.toml -j 8` on this design, called the
-front-end run below. That run was made before the ambient-light
-cancellation was built and attached, and it ended in SIGNOFF OPEN with
-only the ALC's four rows open. Section 12.3 gives the locked rows again
-from the run with the ALC's blocks attached and idle.
+`signoff run signoff/pelora.toml` in CI's run of `make check` at commit
+35e8db0, called the front-end run below. In that run the ambient-light
+cancellation is attached and idle (ALC low, code 0) wherever a bench
+places the front end, and the run ended in SIGNOFF OPEN with only the
+row alc_noise open. Section 12.3 gives the ALC's own rows from the same
+run.
 Typical is the tt corner, and minimum and maximum are taken over the five
 corners of the table below. Every testbench that places the front end
 simulates tia_core and tia_bias as their extracted netlists (wiring
@@ -229,7 +230,7 @@ one.
    * - Output offset at 0 uA, sigma of 40 mismatch samples at tt
        (untrimmed)
      -
-     - 2.09
+     - 2.07
      -
      - mV
      -
@@ -254,15 +255,15 @@ one.
    * - Peaking of the response
      - 0
      - 0
-     - 0.45
+     - 0.46
      - dB
      -
      - ac
      - extracted
    * - Phase margin of the transimpedance loop
-     - 54.3
-     - 61.8
-     - 68.0
+     - 54.2
+     - 61.7
+     - 67.9
      - deg
      - at least 50
      - loop
@@ -284,9 +285,9 @@ one.
      - encoder
      - extracted
    * - Delay of a 0 to 4 uA step to half its swing
-     - 61.9
-     - 78.3
-     - 98.2
+     - 62.0
+     - 78.4
+     - 98.4
      - ns
      -
      - model
@@ -307,17 +308,18 @@ one.
      -
      - model
      - extracted
-   * - Supply current at 0 uA
-     - 244.2
-     - 259.9
-     - 270.4
+   * - Supply current at 0 uA, idle ALC included
+     - 253.3
+     - 269.1
+     - 279.7
      - uA
      -
      - model
      - extracted
-   * - Supply current at typical, 1.2 V, 27 C, bias source included
+   * - Supply current at typical, 1.2 V, 27 C, bias source and idle ALC
+       included
      -
-     - 260.9
+     - 270.1
      -
      - uA
      - at most 400
@@ -344,8 +346,9 @@ Where a bench prints a figure at 0 and at 4 uA, each corner counts with the
 worse of the two. The figures of the model bench are those of its
 transistor runs, which the model is fitted to. The offset sigma comes from a
 separate run of the yield testbench with 40 fixed-seed mismatch samples at
-tt (`signoff sim signoff/pelora.toml yield --corner tt`), whose samples
-range from -5.56 mV to +3.37 mV. The block has no trim.
+tt (`signoff sim signoff/pelora.toml yield --corner tt` at commit 35e8db0,
+with the ALC attached and idle), whose samples range from -5.31 mV to
++4.41 mV. The block has no trim.
 
 The output clips softly at both ends. In the DC sweep of the model bench,
 OUT rises with the photocurrent until it is within the highest-output
@@ -356,7 +359,7 @@ Past that point IN is no longer held at VREF.
 ~~~~~~~~~~~~~~~~~~~~~
 
 The figures of this subsection come from one run of `make operating` at
-commit 7cbda10, which places the front end with tia_core and tia_bias
+commit 35e8db0, which places the front end with tia_core and tia_bias
 extracted and the ALC idle at the five corners above. Every figure of that
 run is kept in the generated record Operating figures of the front end.
 Unless a row says otherwise, the front end ran at 0 uA with the sources and
@@ -581,31 +584,31 @@ The characteristics from the front-end run are listed in the table below.
      - View
    * - Supply current into VDD with PD high
      - 0.003
-     - 0.041
-     - 2.67
+     - 0.045
+     - 2.99
      - uA
      -
      - model
      - extracted
    * - OUT with PD high
      -
-     - 0.0004
-     - 0.065
+     - 0.0006
+     - 0.082
      - mV
      -
      - model
      - extracted
    * - Start-up, PD release to OUT within 4 mV of its final value at 2 uA
-     - 1.36
-     - 1.54
-     - 1.75
+     - 1.41
+     - 1.59
+     - 1.82
      - us
      - at most 20
      - startup
      - extracted
 
 The largest power-down current is leakage at ff_hot. The supply bench,
-which also counts the bench's 1 uA bias source, gives 1.06 uA at tt. The
+which also counts the bench's 1 uA bias source, gives 1.07 uA at tt. The
 bench checks that OUT is low before the release and that the front end
 wakes, and both checks held at every corner.
 
@@ -685,7 +688,7 @@ in SIGNOFF PASS. The figures of both runs are listed in the table below.
      - acm_loop
    * - Crossover of the mirror loop, range over the five corners
      - 5.4 to 10.4
-     - 4.3 to 9.6
+     - 4.3 to 9.4
      - MHz
      -
      - acm_loop
@@ -916,13 +919,6 @@ listed in the table below.
    :header-rows: 1
    :widths: 22 14 14 14 14 14
 
-The model's agreement with the transistors in the same decks is listed in
-the table below. The bandwidth error is the locked row model_bandwidth,
-and the rows model_wide_noise, model_delay, model_wake and
-model_low_supply are own rows of signoff/pelora.toml. The supply current at
-0.5 V is one of the two points that set wsupply, so its row holds the
-compiled model to its card rather than its shape.
-
    * - Parameter
      - tt
      - ss_cold
@@ -1026,12 +1022,159 @@ compiled model to its card rather than its shape.
      - 462
      - 453
 
+The model's agreement with the transistors in the same decks is listed in
+the table below. The bandwidth error is the locked row model_bandwidth,
+and the rows model_wide_noise, model_delay, model_wake and
+model_low_supply are own rows of signoff/pelora.toml. The supply current at
+0.5 V is one of the two points that set wsupply, so its row holds the
+compiled model to its card rather than its shape.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 9 9 9 9 9 19
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Limit
+   * - Bandwidth error, worse of 0 and 4 uA (%)
+     - 0.32
+     - 0.27
+     - 1.21
+     - 0.21
+     - 0.44
+     - at most 10 (model_bandwidth)
+   * - Noise error, 1 kHz to 2 MHz (%)
+     - 0.02
+     - 0.02
+     - 0.04
+     - 0.01
+     - 0.01
+     -
+   * - Output noise error, 1 kHz to 100 MHz (%)
+     - 0.54
+     - 1.72
+     - 1.02
+     - 0.58
+     - 2.78
+     - at most 10 (model_wide_noise)
+   * - Clip level error (mV)
+     - 0.07
+     - 0.01
+     - 0.09
+     - 0.03
+     - 0.01
+     -
+   * - Step delay error, half swing (%)
+     - 2.60
+     - 2.57
+     - 2.54
+     - 2.50
+     - 2.54
+     - at most 3 (model_delay)
+   * - Wake-up error, PD release to within 4 mV (%)
+     - 2.0
+     - 7.2
+     - 8.3
+     - 2.3
+     - 14.6
+     - at most 20 (model_wake)
+   * - Supply current error at VDD 0.5 V (uA)
+     - 1.6e-05
+     - 2.2e-06
+     - 3.3e-06
+     - 1.8e-05
+     - 1.5e-05
+     - at most 1 (model_low_supply)
+
 The figures behind the new rows are listed in the table below, from the
 same runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 10 10 10 10 10 10
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Output noise, 1 kHz to 100 MHz, transistors (uV rms)
+     - 199.4
+     - 158.7
+     - 209.4
+     - 190.2
+     - 253.2
+   * - Output noise, 1 kHz to 100 MHz, model (uV rms)
+     - 198.3
+     - 161.4
+     - 211.6
+     - 189.1
+     - 246.1
+   * - Step delay to half swing, transistors (ns)
+     - 78.4
+     - 81.1
+     - 98.4
+     - 62.0
+     - 76.5
+   * - Step delay to half swing, model (ns)
+     - 76.3
+     - 79.0
+     - 95.9
+     - 60.5
+     - 74.6
+   * - Group delay at 1 to 30 kHz, transistors (ns)
+     - 75.6
+     - 87.5
+     - 94.7
+     - 59.7
+     - 65.3
+   * - Group delay at 1 to 30 kHz, model (ns)
+     - 75.6
+     - 87.5
+     - 94.7
+     - 59.7
+     - 65.3
+   * - PD release to OUT within 4 mV, transistors (us)
+     - 1.600
+     - 1.708
+     - 1.852
+     - 1.414
+     - 1.480
+   * - PD release to OUT within 4 mV, model (us)
+     - 1.568
+     - 1.831
+     - 1.698
+     - 1.446
+     - 1.265
+   * - Supply current at VDD 0.5 V, transistors (uA)
+     - 39.94
+     - 18.34
+     - 37.42
+     - 66.18
+     - 96.39
+   * - Supply current at VDD 0.5 V, model (uA)
+     - 39.94
+     - 18.34
+     - 37.42
+     - 66.18
+     - 96.39
+   * - Lowest working supply, transistors (V)
+     - 0.287
+     - 0.398
+     - 0.259
+     - 0.297
+     - 0.192
+   * - Lowest working supply, model (V)
+     - 0.286
+     - 0.396
+     - 0.257
+     - 0.296
+     - 0.194
 
 The model's poles are fitted with the 2 pF photodiode and the 5 pF load of
 section 3, and the model holds for those alone. A larger photodiode or load
@@ -1388,8 +1531,8 @@ at transistor level, so the DAC sees real edges from VDD.
 12.3 Characteristics
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from `signoff run signoff/pelora.toml` in CI's run
-of `make check` on this design, with tia_core and tia_bias extracted and
+The figures below come from the front-end run of section 4 (commit
+35e8db0), with tia_core and tia_bias extracted and
 the DAC, the comparator and the standard cells as schematics, since they
 are not drawn yet. The search and the signal rows run the whole front end.
 The DAC's bench holds IN at VREF and drives every code, and the

@@ -89,9 +89,11 @@ each repair.
        from -8 uA to 20 uA and takes both clip levels where OUT stops
        moving, failing when it never does, and q comes from a fit of the
        magnitude up to the -3 dB point at 0 and 4 uA
-     - row model_bandwidth, at most 1.26 % at ss_hot. The planted fault
-       cf_twice_its_units moves the model's f0 and is caught by the
-       bandwidth row. The model bench's own tests hold the fit on stand-ins
+     - row model_bandwidth, at most 1.21 % at ss_hot in the front-end run
+       at commit 35e8db0. The planted fault cf_twice_its_units damps the
+       loop, so that the model fitted at tt goes from an f0 of 3.20 MHz and
+       a q of 0.70 to 3.06 MHz and 0.37 (figures of the review of rows M1
+       to M5), and it is caught by the bandwidth row. The model bench's own tests hold the fit on stand-ins
        of known poles and clip, and refuse one that never clips
    * - DR8
      - a 10 MOhm bias source impedance moves every current by 6 to 8% with
@@ -320,16 +322,18 @@ each repair.
      - a dummy at each side of M3 and M4 with equal 1.0 um gaps, and the
        pair's dummies moved to the same 1.0 um gap
      - output offset over 40 samples at tt (yield bench,
-       `signoff sim signoff/pelora.toml yield --corner tt`): sigma
-       2.09 mV, from -5.56 mV to +3.37 mV. The simulated mismatch draws
+       `signoff sim signoff/pelora.toml yield --corner tt` at commit
+       35e8db0, ALC attached and idle): sigma 2.07 mV, from -5.31 mV to
+       +4.41 mV. The simulated mismatch draws
        each device alone and sees no neighbours, so this figure is set by
        the area of M3 and M4 and shows no change from the dummies
 
 The rows M1 to M5 come from a review of the model and the datasheet
-against a CI run. Their figures after the repair are from
-`signoff sim signoff/pelora.toml model --corner C` at each corner, on the
-extracted core and bias block, and the figures before it are those of the
-review.
+against a CI run. Their figures after the repair are from the model
+bench (`model` in signoff/pelora.toml) at each corner in CI's run of
+`signoff run signoff/pelora.toml` at commit 35e8db0, on the extracted core
+and bias block, unless the row names another run, and the figures before
+it are those of the review.
 
 .. list-table::
    :header-rows: 1
@@ -381,7 +385,8 @@ review.
        every corner, one of the two points of the fit). At tt and 0.1 V
        the model draws 1.2 pA and the transistors 0.87 uA, and under PD
        at 2 uA the model's IN sits at -0.199 V and the transistors' at
-       -0.183 V
+       -0.183 V (the bench's PD-release deck at tt, run again in ngspice
+       with V(IN) printed before the release)
    * - M4
      - IN and OUT are ideal sources in the model, so the photodiode's and
        the load's capacitance, the supply ripple and the output impedance
@@ -401,7 +406,7 @@ review.
      - the DC record runs on the transistors at all five corners, with the
        chord taken against Rf's own value, and the model's chord is
        labelled as the model's
-     - `make records`: largest chord error -0.315 % (ff_hot) against Rf's
+     - `make records` at commit 88a8332: largest chord error -0.315 % (ff_hot) against Rf's
        own value, no clip below 6 uA at any corner, and the model 3.75 mV
        above the transistors at 6 uA and ss_hot
 

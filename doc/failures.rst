@@ -234,7 +234,7 @@ the search ends on the nearest code. The logic's self-checking bench takes
 its expected codes as the nearest code, ties either way.
 
 23. Gate leakage that took the DAC's full scale below the ambient range
-----------------------------------------------------------------------
+-----------------------------------------------------------------------
 
 The first DAC mirrored its 16-unit reference diode into 127.5 units of the
 same size and gave 61.95 nA a step at tt and 60.98 nA at ff_hot, a full
@@ -372,3 +372,17 @@ fallback in place, because the last Newton solve of gmin stepping needs
 more than the default 100 iterations there. The bench and the model's PD
 release deck set itl1 to 2000, and the point is found directly (settling
 1.69 us, against 1.70 us through the fallback).
+
+35. Model tables of the datasheet lost to an edit
+-------------------------------------------------
+
+An edit that added the model's new fits to section 9 of the datasheet put
+the paragraph on the model's agreement between the fit table's directive
+and its rows, and left the two tables of agreement with their directives
+but no rows. The source still read well, but docutils rendered no fit table
+and no agreement table. The crossings record had a widths list one column
+short, and a title of the failures list an underline one character short.
+The tables are rebuilt from the front-end run at commit 35e8db0, the
+crossings generator takes its widths from its rows, and `make test` now
+parses every document with docutils and fails on any warning
+(scripts/doc_check.py, with its own cases).

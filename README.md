@@ -60,7 +60,8 @@ transistor switches inside the cells carry out power-down.
 ## Results
 
 The table gives the specification's rows as they stand, from
-`signoff run signoff/pelora.toml` in CI's run of `make check`. Every bench
+`signoff run signoff/pelora.toml` in CI's run of `make check` at commit
+35e8db0. Every bench
 that places the front end simulates the drawn core tia_core and the drawn
 bias block tia_bias as their extracted netlists (capacitance only), with
 the ALC's DAC, comparator and standard cells attached as schematics, since
@@ -95,7 +96,7 @@ but no wire loads inside the blocks.
 | model_wide_noise (own) | at most 10 % | 2.78 % | ff_hot | met on the schematic | |
 | model_delay (own) | at most 3 % | 2.60 % | tt | met on the schematic | |
 | model_wake (own) | at most 20 % | 14.6 % | ff_hot | met on the schematic | |
-| model_low_supply (own) | at most 1 uA | 0.00002 uA | ss_hot | met on the schematic | |
+| model_low_supply (own) | at most 1 uA | 0.00002 uA | ff_cold | met on the schematic | |
 | alc_function_tt | at most 1 LSB | 0.44 LSB | tt | met on the schematic | |
 | alc_function | at most 1 LSB | 0.47 LSB | ss_hot | met on the schematic | |
 | sar_bench | 0 failures | 0 | Icarus | met | |
@@ -257,7 +258,8 @@ testbenches' measurements (`tclsh tests/run.tcl`), of the model fit
 (`tclsh tests/model_test.tcl`), of the records (`tclsh
 tests/records_test.tcl`), of the operating record (`tclsh
 tests/operating_test.tcl`), of the search logic's testbench script (`bash
-tests/sar/cases.sh`) and of the rule measurement, runs `signoff run` on
+tests/sar/cases.sh`) and of the rule measurement, parses every document
+of doc/ with docutils and fails on any warning (`make docs`), runs `signoff run` on
 each configuration in signoff/ (pelora, tia_core, tia_bias and acm_out) and
 the rule measurement on tia_core and tia_bias, and prints signoff/pending.
 The release bars (`signoff run --release`) cannot pass while
@@ -279,7 +281,7 @@ datasheet plots (with matplotlib from PyPI in build/venv) and
 
 The project needs these tools on PATH: xschem, ngspice (with d_cosim),
 Magic, OpenVAF (openvaf), Icarus Verilog (iverilog and vvp), tclsh with
-tcllib, GNU make, patch, Python with KLayout's module (klayout), and `signoff`, the sign-off command of this machine. The IHP
+tcllib, GNU make, patch, Python with KLayout's module (klayout) and docutils, and `signoff`, the sign-off command of this machine. The IHP
 SG13G2 PDK must be in $PDK_ROOT (default /opt/pdk). Only SIGNOFF PASS, the
 last line of `signoff run`, is signed off.
 

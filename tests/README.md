@@ -267,3 +267,17 @@ The 3 dB point solves (1 - x^2)^2 + (x/q)^2 = 10^0.3 with x = f/f0, as the ac te
 ## 10. Records
 
 The measurements of the long records (records/record.tcl) are tested by `tclsh tests/records_test.tcl` on synthetic waveforms in `tests/cases/records/`, also run by `make test`. The cases are listed in the README of records/.
+
+## 11. Documents
+
+`make docs` (also run by `make test`) parses every document of doc/ and doc/records/ with docutils through `scripts/doc_check.py`, which fails on any message at warning level or above, so that a table directive without rows, a widths list that does not match its columns or a short title underline cannot land unseen. `python3 tests/doc_check_test.py` runs the script on the cases of `tests/cases/doc_check/` first.
+
+| Case             | Input                                        | Known answer                          |
+|------------------|----------------------------------------------|---------------------------------------|
+| `clean`          | a title, a paragraph and a two-column table  | exit 0                                |
+| `empty_table`    | a list-table directive with no rows          | exit 1, "directive is empty"          |
+| `widths`         | two widths for three columns                 | exit 1, "widths do not match"         |
+| `underline`      | a title underline shorter than the title     | exit 1, "underline too short"         |
+| `one_bad_of_two`, `bad_first` | the clean and the empty-table case in both orders | exit 1, "1 of 2 documents" |
+| `missing`        | a document that does not exist               | exit 1, "No such file"                |
+| `none`           | no document named                            | exit 2                                |
