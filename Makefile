@@ -7,7 +7,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := acm_amp acm_tail acm_out ota_miller tia_fb tia_core tia_bias alc_dac alc_cmp
+CELLS    := acm_amp acm_tail acm_out ota_miller tia_fb tia_core tia_bias alc_dac alc_cmp tia_gain
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := acm_amp acm_tail acm_out tia_fb tia_core tia_bias
 SIGNED   := tia_core acm_out tia_bias

@@ -1,7 +1,8 @@
-* ac.sp  Transimpedance response at 0 and 4 uA photocurrent
+* ac.sp  Transimpedance response at zero and full-scale photocurrent
 * ============================================================================
 * The photocurrent source sees the photodiode's 2 pF and 1 GOhm at IN. Its
-* 1 A AC amplitude makes V(OUT) read directly in ohms.
+* 1 A AC amplitude makes V(OUT) read directly in ohms. Full scale, ifs, is
+* 4 uA, or 16 uA in the 25 kOhm range, and keeps the figure names of 4 uA.
 
 .param vdd=1.2
 .include fixture.inc
@@ -29,10 +30,10 @@ let zt_0_kohm = 10^(zt_lf_db/20)/1000
 print bw_mhz peak_0_db zt_0_kohm
 
 * ----------------------------------------------------------------------------
-* 4 uA
+* Full scale
 * ----------------------------------------------------------------------------
 
-alter iph dc = 4u
+alter iph dc = ifs
 ac dec 50 1k 1g
 let zt_db = db(v(out))
 meas ac zt_lf_db find zt_db at=1k

@@ -41,7 +41,7 @@ iph    inph   0 pwl(0 0 12u 0 12.01u 2u 20u 2u 20.01u 0.3u
 + 40u 0.3u 40.01u 2.1u 60u 2.1u 60.01u 4.05u 80u 4.05u 80.01u 5u
 + 100u 5u 100.01u 7.9u)
 
-xdut vdd vss ibias vref in out pd alc clk start rst_n done
+xdut vdd vss ibias vref in out pd alc 0 clk start rst_n done
 +    code6 code5 code4 code3 code2 code1 code0 pelora_tia
 
 .control

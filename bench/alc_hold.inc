@@ -1,9 +1,10 @@
-* alc_hold.inc  ALC pin, held code and ambient current
+* alc_hold.inc  Mode pins, held code and ambient current
 * ============================================================================
-* The default mode holds ALC low and the logic's outputs at their values for
-* ALC low. A bench that runs with ambient light cancelled sets ambient and
-* alc_code, and ALC then stands high with the code held, as after a search.
-* Both are parameters, so that a row can set them with signoff's at.
+* The default mode holds ALC and GAIN low and the logic's outputs at their
+* values for ALC low. A bench that runs with ambient light cancelled sets
+* ambient and alc_code, and ALC then stands high with the code held, as
+* after a search. gain=1 holds the 25 kOhm range in. All are parameters, so
+* that a row can set them with signoff's at.
 
 .param ambient=0 alc_code=0
 .param alc_on={alc_code > 0 ? 1 : 0}
@@ -22,3 +23,9 @@ vstb  strobe 0 0
 
 * ambient light, drawn out of IN as the photocurrent is
 iamb  in    0 {ambient}
+
+* GAIN_SW, and the full-scale photocurrent of the range it selects
+.param gain=0
+.param ifs={gain > 0 ? 16u : 4u}
+.csparam ifs={ifs}
+vgain gain_sw 0 {vdd*gain}

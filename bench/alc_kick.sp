@@ -19,7 +19,7 @@ vstbs stbs   0 pulse(0 {vdd} 2u 1n 1n 499n 1u)
 rstb  stbs   strobe 1k
 iamb  in     0 0.5u
 
-xdut vdd vss ibias vref in in out pd alc 0 0 0 0 0 0 0 alc strobe cmp
+xdut vdd vss ibias vref in in out pd alc 0 0 0 0 0 0 0 alc strobe cmp 0
 +    pelora_tia_fe
 
 .control

@@ -6,4 +6,4 @@
 .include alc_hold.inc
 
 xdut vdd vss ibias vref in in out pd alc d6 d5 d4 d3 d2 d1 d0 half strobe cmp
-+    pelora_tia_fe
++    gain_sw pelora_tia_fe

@@ -2,7 +2,8 @@
 * ============================================================================
 * The loop is opened between the core's FB and INN, which pelora_tia_fe
 * keeps apart. The photodiode, the DAC and the comparator stay on the INN
-* side, at IN.
+* side, at IN, and the second range on the FB side. Full scale, ifs, is
+* 4 uA, or 16 uA in the 25 kOhm range, and keeps the figure names of 4 uA.
 
 .param vdd=1.2
 .include ../spice/pelora_tia.spice
@@ -14,7 +15,7 @@ vph  in inph 0
 iph  inph 0 dc 0
 
 xdut vdd vss ibias vref in fb out pd alc d6 d5 d4 d3 d2 d1 d0 half strobe cmp
-+    pelora_tia_fe
++    gain_sw pelora_tia_fe
 
 * ----------------------------------------------------------------------------
 * Tian probe
@@ -48,10 +49,10 @@ let cross_0_mhz = f_cross_hz/1e6
 print pm_deg cross_0_mhz
 
 * ----------------------------------------------------------------------------
-* 4 uA
+* Full scale
 * ----------------------------------------------------------------------------
 
-alter iph dc = 4u
+alter iph dc = ifs
 alter vprobe ac = 1
 alter iprobe ac = 0
 ac dec 50 10 1g

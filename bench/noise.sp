@@ -2,7 +2,8 @@
 * ============================================================================
 * The input is the photocurrent source, so inoise is the output noise over
 * |Zt(f)| in A/sqrt(Hz). The source itself is noiseless, which leaves the
-* photocurrent's own shot noise out of the figure.
+* photocurrent's own shot noise out of the figure. Full scale, ifs, is 4 uA,
+* or 16 uA in the 25 kOhm range.
 
 .param vdd=1.2
 .include fixture.inc
@@ -21,10 +22,10 @@ let in_rms_na = inoise_total*1e9
 print in_rms_na
 
 * ----------------------------------------------------------------------------
-* 4 uA
+* Full scale
 * ----------------------------------------------------------------------------
 
-alter iph dc = 4u
+alter iph dc = ifs
 noise v(out) iph dec 50 1k 2meg
 let in_rms_na = inoise_total*1e9
 print in_rms_na

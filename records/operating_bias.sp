@@ -13,7 +13,7 @@ iph  inph 0 dc 0 ac 0
 valc alcs 0 0
 ralc alcs alc 1k
 xdut vdd vss ibias vref in fb out pd alc vss vss vss vss vss vss vss vss vss
-+    cmp pelora_tia_fe
++    cmp vss pelora_tia_fe
 
 * Tian probe
 vprobe fb in dc 0 ac 0

@@ -5,31 +5,32 @@
 * one analysis a deck. A bench that runs more than one analysis places
 * pelora_tia_fe with the logic's outputs held by the bench, or
 * pelora_tia_idle, in which they stay at their values for ALC low (code 0,
-* no half unit, no strobe). The model card of d_cosim, alc_sar_cosim, comes
-* with the deck.
+* no half unit, no strobe) and GAIN low. The model card of d_cosim,
+* alc_sar_cosim, comes with the deck.
 
-.subckt pelora_tia VDD VSS IBIAS VREF IN OUT PD ALC CLK START RST_N DONE
+.subckt pelora_tia VDD VSS IBIAS VREF IN OUT PD ALC GAIN CLK START RST_N DONE
 + CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 xfe    VDD VSS IBIAS VREF IN IN OUT PD ALC d6 d5 d4 d3 d2 d1 d0 half strobe cmp
-+      pelora_tia_fe
-xlogic VDD VSS CLK START RST_N ALC VSS cmp d6 d5 d4 d3 d2 d1 d0 half strobe
++      gain_sw pelora_tia_fe
+xlogic VDD VSS CLK START RST_N ALC GAIN cmp d6 d5 d4 d3 d2 d1 d0 half strobe
 +      gain_sw DONE CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 alc_logic
 .ends pelora_tia
 
 .subckt pelora_tia_idle VDD VSS IBIAS VREF IN OUT PD ALC
 xfe VDD VSS IBIAS VREF IN IN OUT PD ALC VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+   cmp pelora_tia_fe
++   cmp VSS pelora_tia_fe
 .ends pelora_tia_idle
 
 * ============================================================================
-* Analog front end with the ALC's DAC and comparator
+* Analog front end with the ALC's DAC and comparator and the second range
 * ============================================================================
 * INN and FB stay apart, so that the loop bench can open the transimpedance
 * loop between them. The photodiode, the DAC and the comparator's IN side sit
-* on INN. D6 to D0, HALF and STROBE come from the logic and CMP goes to it.
+* on INN. The second range hangs on FB, so that the loop bench sees it. D6 to
+* D0, HALF, STROBE and GAIN_SW come from the logic and CMP goes to it.
 
 .subckt pelora_tia_fe VDD VSS IBIAS VREF INN FB OUT PD ALC
-+ D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP
++ D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP GAIN_SW
 
 * ----------------------------------------------------------------------------
 * Blocks
@@ -37,6 +38,7 @@ xfe VDD VSS IBIAS VREF IN IN OUT PD ALC VSS VSS VSS VSS VSS VSS VSS VSS VSS
 
 xbias VDD VSS IBIAS PD pdb it io ia il tia_bias
 xcore VDD VSS VREF INN FB OUT it io ia PD pdb tia_core
+xgain VDD VSS VREF FB OUT GAIN_SW PD tia_gain
 xalc  VDD VSS INN OUT il PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP alc_fe
 
 * ----------------------------------------------------------------------------
@@ -45,9 +47,13 @@ xalc  VDD VSS INN OUT il PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP alc_fe
 * INN and FB leave the core 2.8 um apart on its left edge, so IN is a Metal3
 * jumper about 3.2 um by 0.4 um (0.25 fF by the kit's area and fringe
 * values), taken as 1 fF with its via stack. The DAC and the comparator sit
-* beside that edge, and their IN branch is taken as 5 fF.
+* beside that edge, and their IN branch is taken as 5 fF. tia_gain sits
+* against the same edge, and its SUM and OUT branches are taken as 5 fF and
+* 10 fF until it is drawn.
 
 xcw_in   INN  VSS cparasitic C=1f
+xcw_sum  FB   VSS cparasitic C=5f
+xcw_gout OUT  VSS cparasitic C=10f
 xcw_alc  INN  VSS cparasitic C=5f
 xcw_out  OUT  VSS cparasitic C=20f
 xcw_cmp  OUT  VSS cparasitic C=5f

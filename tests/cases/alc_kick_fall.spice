@@ -4,7 +4,7 @@
 * after the falling edge.
 
 .subckt pelora_tia_fe VDD VSS IBIAS VREF INN FB OUT PD ALC
-+ D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP
++ D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP GAIN_SW
 vin   INN  VSS 0.3
 vcmp  CMP  VSS 1.2
 vup   up   VSS pulse(0 0.8m 2.01u 1n 1n 100n 1u)

@@ -4,7 +4,7 @@
 * out of IN. While ALC is high the current is cancelled exactly. DONE
 * stays low.
 
-.subckt pelora_tia VDD VSS IBIAS VREF IN OUT PD ALC CLK START RST_N DONE
+.subckt pelora_tia VDD VSS IBIAS VREF IN OUT PD ALC GAIN CLK START RST_N DONE
 + CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 vhold IN   VSS 0.3
 bout  OUT  VSS v = 0.3 + 1e5*(v(ALC) > 0.6 ? 0 : -i(vhold))

@@ -7,7 +7,7 @@
 * it times 101 kOhm: 1.1622 nA at the input. A switch of ngspice would not
 * do, since its resistance makes no noise here.
 
-.subckt pelora_tia_fe VDD VSS IBIAS VREF IN FB OUT PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP
+.subckt pelora_tia_fe VDD VSS IBIAS VREF IN FB OUT PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP GAIN_SW
 eamp  OUT  VSS VREF IN 1e6
 rfb   IN   OUT 100k
 bdac  VSS  IN  i = v(D6) > 0.6 ? 7.94u : 0

@@ -4,7 +4,7 @@
 * out of IN. While ALC is high OUT is 0.3 V less 9 mV times 1 uA over the
 * ambient current. DONE is START delayed by 8.5 us.
 
-.subckt pelora_tia VDD VSS IBIAS VREF IN OUT PD ALC CLK START RST_N DONE
+.subckt pelora_tia VDD VSS IBIAS VREF IN OUT PD ALC GAIN CLK START RST_N DONE
 + CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 vhold IN   VSS 0.3
 bout  OUT  VSS v = v(ALC) > 0.6 ? 0.3 - 1e5*0.09e-12/max(-i(vhold), 0.1u) : 0.3 - 1e5*i(vhold)

@@ -1,7 +1,7 @@
 * tia_offset_plus.spice  Front end stand-in, input offset of +2 mV
 * ============================================================================
 
-.subckt pelora_tia_fe VDD VSS IBIAS VREF IN FB OUT PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP
+.subckt pelora_tia_fe VDD VSS IBIAS VREF IN FB OUT PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP GAIN_SW
 vos  ref  VREF 2m
 eamp OUT  VSS  ref IN 1e6
 rfb  IN   OUT  100k

@@ -2,7 +2,7 @@
 * ============================================================================
 * The two sources disagree, so no operating point exists.
 
-.subckt pelora_tia_fe VDD VSS IBIAS VREF IN FB OUT PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP
+.subckt pelora_tia_fe VDD VSS IBIAS VREF IN FB OUT PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP GAIN_SW
 vlow  OUT VSS 0.3
 vhigh OUT VSS 0.4
 rfb   IN  OUT 100k

@@ -3,7 +3,7 @@
 * OUT follows VREF plus 100 kOhm times the input current through a pole of
 * 1 s, gated to 0 V while PD is high.
 
-.subckt pelora_tia_fe VDD VSS IBIAS VREF IN FB OUT PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP
+.subckt pelora_tia_fe VDD VSS IBIAS VREF IN FB OUT PD ALC D6 D5 D4 D3 D2 D1 D0 HALF STROBE CMP GAIN_SW
 ein    hold   VSS VREF VSS 1
 vsense hold   IN  0
 hsense level  ref vsense 100k
