@@ -107,6 +107,15 @@ The cases and their stand-ins are listed in the table below. Where a bench picks
 | `alc_kick_fall`       | `alc_kick_fall`             | The larger step after the falling edge: 2.0 mV, 0.8 mV on the rise            |
 | `alc_kick_low`        | `alc_kick_low`              | The comparator never decides high: 1000                                       |
 | `alc_kick_flat`       | `alc_kick_flat`             | OUT at IN, no current through the front end: 1000                             |
+| `dc_low_ideal`        | `low_ideal`                 | 25 kOhm only with GAIN_SW high: errors 0, 25 kOhm, 0.7000075 V at 16 uA       |
+| `dc_low_bent`         | `low_bent`                  | 25 kOhm (1 + 0.01 I/16 uA): 0.9842 % against zero current, +1.9684 % incremental |
+| `dc_low_soft`         | `low_soft`                  | The same bend negative: 0.9845 %, -1.9691 %                                   |
+| `dc_low_short`        | `tia_short`                 | No operating point: no figure                                                 |
+| `gain_switch_rc`      | `gain_rc`                   | A 1.005 us pole: 2.048 % at 5 us and 110.97 % at 1 us, worst on the first edge |
+| `gain_switch_slow_fall` | `gain_slow_fall`          | A 2.01 us pole after falls only: 5.588 % and 45.25 %, worst on a later edge    |
+| `gain_switch_dead`    | `gain_dead`                 | OUT never moves with GAIN: 1000                                               |
+| `gain_switch_swapped` | `gain_swapped`              | GAIN high selects 100 kOhm: 1000                                              |
+| `gain_switch_short`   | `gain_short`                | No operating point: no figure                                                 |
 
 Each derived value is explained in a comment at the top of its case file.
 
