@@ -47,6 +47,10 @@ xdut vdd vss ibias vref in out pd alc 0 clk start rst_n done
 .control
 save v(vdd) v(out) v(in) v(start) v(done) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0)
+* A 1 TOhm shunt at every node: with tia_gain attached, the search at
+* ss_cold stopped at 28.5 us with a time step too small at IBIAS, and the
+* shunts move no current by more than a few pA.
+option rshunt=1e12
 tran 5n 120u 0 20n
 let half_vdd = v(vdd)[0]/2
 

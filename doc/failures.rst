@@ -386,3 +386,15 @@ The tables are rebuilt from the front-end run at commit 35e8db0, the
 crossings generator takes its widths from its rows, and `make test` now
 parses every document with docutils and fails on any warning
 (scripts/doc_check.py, with its own cases).
+
+36. Search at ss_cold stopped once tia_gain was attached
+--------------------------------------------------------
+
+With the second range's cell attached and off, the search bench at ss_cold
+stopped at 28.5 us, on a clock edge of the first search, with a time step
+too small at IBIAS, under gear and under the trapezoidal rule alike. The
+same deck without tia_gain ran through, and the operating point had warned
+of a singular matrix at a node of the Rf2 chain, which hangs from OUT with
+its far end behind the open switch. The search bench now sets rshunt to
+1 TOhm, which moves no current by more than a few pA, and the search at
+ss_cold ends with a residual of 0.421 LSB (0.420 LSB without tia_gain).
