@@ -40,7 +40,9 @@ off. The reference and the three sinks of tia_bias have bottom devices of
 
 The core (tia_core, both stages with both mirrors and the feedback network)
 and the bias block tia_bias are drawn, and every testbench that places the
-front end simulates both as extracted netlists.
+front end simulates both as extracted netlists. An ambient-light
+cancellation (section 12) and a second range of 25 kOhm for 0 to 16 uA
+(section 13) are modes of the same front end, and both are off by default.
 
 2. Ports
 --------
@@ -78,6 +80,9 @@ ports are listed in the table below.
    * - PD
      - input
      - power-down, active high, CMOS levels of VDD
+
+The pins of the ambient-light cancellation are listed in section 12.1, and
+GAIN in section 13.1.
 
 The IBIAS voltage is that of the extracted tia_bias in the bias testbench
 of `signoff run signoff/tia_bias.toml` (0.457 V at ff_hot, 0.549 V at
@@ -144,7 +149,8 @@ The figures of sections 4, 5, 6 and 9 come from one whole run of
 cancellation is attached and idle (ALC low, code 0) wherever a bench
 places the front end, and the run ended in SIGNOFF OPEN with only the
 row alc_noise open. Section 12.3 gives the ALC's own rows from the same
-run.
+run. The second range's cell was attached after that run, and section 13.4
+gives the locked rows again with it attached and off.
 Typical is the tt corner, and minimum and maximum are taken over the five
 corners of the table below. Every testbench that places the front end
 simulates tia_core and tia_bias as their extracted netlists (wiring
@@ -1706,3 +1712,264 @@ the five corners.
      -
      - at most 400 uA
      - tt
+
+13. Second gain range
+---------------------
+
+GAIN high puts Rf2 and Cf2 in parallel with Rf and Cf, which gives 25 kOhm
+of transimpedance for 0 to 16 uA of photocurrent over the same 0.3 V to
+0.7 V of OUT. The range sits in its own cell, tia_gain, placed beside the
+left edge of the drawn core where FB and INN leave it, so the core is
+unchanged. tia_gain is a schematic and is not drawn yet.
+
+13.1 Operation
+~~~~~~~~~~~~~~
+
+The switch sits at the virtual-ground end of the network, on FB, which the
+loop holds at VREF. It therefore stays at a fixed voltage and carries only
+the feedback current, up to 12 uA at 16 uA of photocurrent. It is a
+T-switch: S_a joins the far end of Rf2 and Cf2 to a middle node, S_b joins
+that node to FB, and S_c holds it at VREF while the range is off, so that S_b
+has no voltage across it and Cf2 stays off the summing node in the default
+range. The on-resistance of S_a and S_b is part of the range's value, and
+Rf2 is made smaller by it. The range's reference value is that of its whole
+network at zero current, switch included, taken in the loop from the first
+step of the DC sweep.
+
+GAIN reaches the switch through the search logic as gain_sw, which is GAIN
+while no search runs. During a search the range stays at 100 kOhm, and the
+code found is kept when GAIN rises, so it cancels the same current in the
+25 kOhm range. gain_sw is combinational from a flop, so the range follows
+GAIN at once whether CLK runs or not and while RST_N is low. Under PD the
+range is off.
+
+The pin of the second range is listed in the table below. It takes CMOS
+levels of VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Type
+     - Function
+   * - GAIN
+     - input
+     - high selects 25 kOhm for 0 to 16 uA; low, the default, 100 kOhm.
+       Held at 100 kOhm during a search
+
+13.2 Cell
+~~~~~~~~~
+
+The devices of tia_gain (xschem/tia_gain.sch, ports VDD VSS VREF SUM OUT
+GAIN PD, with SUM on FB) are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Device
+     - Size
+     - Reason
+   * - Rf2
+     - 16 rppd units of 2 um by 15.8 um in series
+     - Rf's width, so that the two ranges track over process and
+       temperature; with the switches and Rf the network is 25.0 kOhm at tt
+   * - Cf2
+     - cap_cmim, 26.2 um by 26.2 um (about 1.05 pF)
+     - between about 0.65 pF (50 deg at ff_hot) and 2.1 pF (2 MHz at
+       ss_hot), toward the low end for the noise
+   * - S_a, S_b
+     - sg13_lv_nmos, 16 um in two fingers by 0.13 um
+     - at 1.0 V the gate is only 0.7 V above the channel, so a narrow
+       switch bends the range
+   * - S_c
+     - sg13_lv_nmos, 1 um by 0.13 um
+     - holds the middle node at VREF while the range is off
+   * - drive
+     - sg13g2_inv_1, sg13g2_nor2_1, sg13g2_inv_1
+     - S_a and S_b on with GAIN high and PD low, S_c on otherwise
+
+The switch width comes from a DC sweep of the network alone in ngspice at
+ss_cold, 1.0 V and -40 C, with the switch gates at VDD: over 0 to 16 uA the
+network moved by 0.18 % with 10 um switches and by 0.05 % with 16 um.
+
+13.3 Characteristics
+~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from CI's run of `signoff run signoff/pelora.toml`
+at commit 9d15de3, with tia_core and tia_bias extracted and tia_gain, the
+ALC's blocks and the standard cells as schematics. The ac, loop, noise and
+encoder testbenches ran the range with gain = 1, which also takes their
+full scale to 16 uA, and dc_low and gain_switch run it by their own decks.
+Typical is tt, and minimum and maximum are taken over the five corners.
+Where a bench prints a figure at 0 uA and at 16 uA, each corner counts
+with the worse of the two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 9 9 9 13 8 16
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Bench
+   * - Network value at zero current
+     - 22.33
+     - 25.00
+     - 27.98
+     -
+     - kOhm
+     - dc_low
+   * - Transimpedance against the network, 0 to 16 uA (zt_error_low)
+     - 0.17
+     - 0.25
+     - 0.39
+     - at most 0.5
+     - %
+     - dc_low
+   * - Incremental transimpedance at 16 uA against 0 uA (lin_low)
+     - 0.046
+     - 0.063
+     - 0.099
+     - within 0.5
+     - %
+     - dc_low
+   * - OUT at 16 uA
+     - 0.656
+     - 0.699
+     - 0.746
+     -
+     - V
+     - dc_low
+   * - -3 dB bandwidth (bandwidth_low)
+     - 3.78
+     - 4.74
+     - 6.04
+     - at least 2
+     - MHz
+     - ac
+   * - Peaking of the response
+     - 0
+     - 0
+     - 0.007
+     -
+     - dB
+     - ac
+   * - Phase margin (phase_margin_low)
+     - 56.6
+     - 62.6
+     - 67.2
+     - at least 50
+     - deg
+     - loop
+   * - Input noise current, 1 kHz to 2 MHz, ALC idle (noise_low)
+     - 1.46
+     - 1.82
+     - 2.29
+     - at most 2.5
+     - nA rms
+     - noise
+   * - Settled step of a 0 to 16 uA square wave at 250 kHz (function_low)
+     - 0.14
+     - 0.22
+     - 0.35
+     - at most 1
+     - %
+     - encoder
+   * - OUT 5 us after a GAIN edge, against its settled value (gain_switch)
+     - 0
+     - 0
+     - 0
+     - at most 1
+     - %
+     - gain_switch
+   * - OUT 1 us after a GAIN edge, against its settled value
+     - 0
+     - 0.0001
+     - 0.0023
+     -
+     - %
+     - gain_switch
+   * - zt_error_low, worst of 40 mismatch samples at ss_cold
+     -
+     - 0.174
+     -
+     - at most 0.5
+     - %
+     - dc_low
+   * - lin_low, worst of 40 mismatch samples at ss_cold
+     -
+     - 0.096
+     -
+     - within 0.5
+     - %
+     - dc_low
+
+The noise is higher than in the default range because 4kT/R of the
+25 kOhm network gives 1.15 nA at 27 C alone, and the OTA's voltage noise
+reaches the input through a four times smaller feedback resistance. The
+gain_switch testbench toggles GAIN at 4 uA through the logic with CLK at
+0.25 MHz, with CLK stopped, and with CLK stopped and RST_N low. At every
+edge OUT moved by the ratio of the two ranges within the bench's 20 % (3.97
+to 4.03 on the last edge), and 1 us after an edge it was within 0.003 % of
+its settled value at every corner. The
+photodiode's own shot noise is not included in the noise figure, and the
+ALC's added noise is its own row (section 12.3).
+
+13.4 Default mode with the range attached
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With GAIN low only S_a's and S_b's off-state leakage and S_b's junction at
+FB remain. The locked rows of the front end with tia_gain attached and off
+are listed in the table below, from the run of section 13.3, next to the
+front-end run of section 4, which was made before the cell was attached.
+Each figure is the worst over the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Row
+     - Range attached
+     - Section 4 run
+     - Limit
+     - Corner of the worst
+   * - DC transimpedance error, 0 to 4 uA
+     - 0.31 %
+     - 0.31 %
+     - at most 0.5 %
+     - ff_hot
+   * - -3 dB bandwidth
+     - 2.51 MHz
+     - 2.51 MHz
+     - at least 2 MHz
+     - ss_hot
+   * - phase margin
+     - 54.1 deg
+     - 54.2 deg
+     - at least 50 deg
+     - ff_hot
+   * - input noise, 1 kHz to 2 MHz
+     - 1.02 nA
+     - 1.02 nA
+     - at most 1.5 nA
+     - ff_hot
+   * - settled step of the encoder pattern
+     - 0.27 %
+     - 0.27 %
+     - at most 1 %
+     - ff_hot
+   * - supply current at tt
+     - 270 uA
+     - 270 uA
+     - at most 400 uA
+     - tt
+
+In the same run the search bench stopped at ss_cold with a time step too
+small (design failures, item 36). With 1 TOhm shunts in the search bench,
+`signoff sim signoff/pelora.toml alc --corner ss_cold` at commit ea2b582
+gives a residual of 0.421 LSB and a search time of 10.95 us.

@@ -13,7 +13,12 @@ of the front end runs with the drawn core and the drawn bias block
 extracted, and the copy and mirror-loop benches run the mirrors alone as
 schematics. The rows B1 and L1 to L6 come from a later review of the drawn
 core and a probe of the bias block, and give the figure before and after
-each repair.
+each repair. The rows DR14 to DR17 come from the review of the second gain
+range, and their figures from CI's run of `signoff run
+signoff/pelora.toml` at commit 9d15de3, with tia_gain as a schematic. The
+figures of the planted fault gain_switch_narrow come from `signoff sim
+signoff/pelora.toml dc_low --corner ss_cold` on a copy with its patch
+applied.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +152,46 @@ each repair.
      - row alc_search_time, 10.95 us at every corner; row sar_bench, whose
        self-checking testbench sweeps one-period START pulses from a
        1.01 MHz domain in phase, 0 failures (`bash scripts/sar.sh bench`)
+   * - DR14
+     - the second range's reference, its own bent network, hides the
+       switch: 2 um switches take the network from 30.1 to 38.1 kOhm over
+       0 to 16 uA at ss_cold while zt_error_low reads 0.16 %
+     - high
+     - S_a and S_b 16 um by 0.13 um, Rf2 made smaller by their
+       resistance, the reference taken at zero current, and an own row on
+       the incremental transimpedance at 16 uA against that at 0 uA
+     - rows zt_error_low (at most 0.39 % at ff_hot) and lin_low (at most
+       0.099 % at ss_hot) at every corner, and both on every one of 40
+       samples at ss_cold (0.174 % and 0.096 %). The planted fault
+       gain_switch_narrow (2 um switches) gives 7.9 % and 36.6 % at
+       ss_cold and is caught by lin_low
+   * - DR15
+     - GAIN through two synchroniser flops moves the switch 8 to 12 us late
+       at CLK 0.25 MHz, and never with CLK stopped or RST_N low
+     - medium
+     - gain_sw = GAIN and not busy, combinational, with busy from a flop
+       and cleared by ALC low or RST_N
+     - row gain_switch at every corner: OUT within 0.003 % of its settled
+       value 1 us after each GAIN edge, and on it to the printed precision at
+       5 us, with CLK
+       at 0.25 MHz, stopped, and stopped with RST_N low. Own test cases
+       gain_switch_rc, gain_switch_slow_fall, gain_switch_dead and
+       gain_switch_swapped
+   * - DR16
+     - Cf2 has a window between the phase margin at ff_hot and the
+       bandwidth at ss_hot, and the default range's time constant (2.1 pF)
+       sits at its edge
+     - medium
+     - Cf2 of about 1.05 pF (cap_cmim 26.2 um by 26.2 um), Cc left alone
+     - rows phase_margin_low (56.6 deg at ff_hot) and bandwidth_low
+       (3.78 MHz at ss_cold) at every corner
+   * - DR17
+     - the low range's noise margin is thinner than planned, about 2.3 nA
+       at ff_hot against 2.5 nA
+     - low
+     - Cf2 toward the low end of its window, the row held with the ALC
+       idle, and the ALC's added noise left to its own row
+     - row noise_low at every corner: 1.82 nA at tt and 2.29 nA at ff_hot
    * - R2.1
      - no row holds the mirrors' accuracy at 1.0 V, and a mirror 40% low
        can pass bandwidth, zt_error and yield

@@ -50,12 +50,20 @@ transistor switches inside the cells carry out power-down.
 | RST_N | in | asserts asynchronously, releases on CLK; clears the code and DONE |
 | DONE | out | high from the end of a search until the next START, RST_N or ALC low |
 | CODE6 to CODE0 | out | the held code, 62.5 nA a step into the DAC |
+| GAIN | in | high selects the 25 kOhm range for 0 to 16 uA; low (the default) 100 kOhm; held at 100 kOhm during a search |
 
 | Mode | ALC | Behaviour |
 |---|---|---|
 | default | low | the front end as specified; the DAC's units run into their dump, the comparator is powered down, and every locked row holds with the blocks attached |
 | search | high, START pulsed with the LED dark | seven trials from the MSB, DONE within 11 periods of START, the comparator powered only while a search runs |
 | hold | high, DONE high | the DAC draws the held code's current from IN for as long as ALC stays high |
+
+GAIN high switches in the second range, tia_gain: Rf2 (16 rppd units of
+Rf's width) and Cf2 (about 1.05 pF) in parallel with Rf and Cf, behind a
+T-switch at the virtual-ground end, FB, where the switch stays at VREF and
+carries only the feedback current. The logic passes GAIN on as gain_sw
+whenever no search runs, combinationally, so the range moves at once with
+CLK stopped or RST_N low, and a held code stays valid in both ranges.
 
 ## Results
 
@@ -141,6 +149,29 @@ schematic mirrors.
 | copy_out_mean | mean within 2 % | 0.47 % | ff_hot, 40 samples | met on the schematic |
 | copy_out_zero_mean | mean within 2 % | 0.48 % | ff_hot, 40 samples | met on the schematic |
 
+The second gain range (25 kOhm for 0 to 16 uA, GAIN high) has the project's
+own rows, listed in the table below from CI's run of
+`signoff run signoff/pelora.toml` at commit 9d15de3. Its cell, tia_gain, is
+a schematic and is not drawn yet, and the drawn core and bias block are
+extracted as for every other row. The range's reference is its own network
+at zero current, switch included.
+
+| Row | Limit | Worst value | Where | Status |
+|---|---|---|---|---|
+| zt_error_low | at most 0.5 % | 0.39 % | ff_hot | met on the schematic |
+| lin_low | within 0.5 % | 0.099 % | ss_hot | met on the schematic |
+| zt_error_low_mc | at most 0.5 % on every sample | 0.174 % | ss_cold, 40 samples | met on the schematic |
+| lin_low_mc | within 0.5 % on every sample | 0.096 % | ss_cold, 40 samples | met on the schematic |
+| bandwidth_low | at least 2 MHz | 3.78 MHz | ss_cold | met on the schematic |
+| phase_margin_low | at least 50 deg | 56.6 deg | ff_hot | met on the schematic |
+| noise_low | at most 2.5 nA | 2.29 nA | ff_hot | met on the schematic |
+| function_low | at most 1 % | 0.35 % | ff_hot | met on the schematic |
+| gain_switch | at most 1 % 5 us after a GAIN edge | 0 % | every corner | met on the schematic |
+
+In that run the search bench stopped at ss_cold with a time step too small
+once tia_gain was attached. The search bench now sets 1 TOhm shunts at every
+node (design failures, item 36), and gives 0.421 LSB at ss_cold.
+
 The planted faults are patches in tests/faults/ that signoff applies to a
 copy of the project. Each must fail the row that it names, and each does
 in the same run.
@@ -151,9 +182,10 @@ in the same run.
 | cf_twice_its_units | Cf drawn at twice its unit's area, which about halves the bandwidth by damping the loop | bandwidth |
 | core_rail_without_ties | the second stage's substrate tie strip in the core drawn as bare Metal1, without ties | own LU.b measurement |
 | sar_keeps_bit_on_wrong_sense | the search keeps a trial's bit when the comparator says OUT is below IN | sar_bench |
+| gain_switch_narrow | S_a and S_b of the second range's T-switch drawn 2 um wide, sized for leakage alone | lin_low |
 
 signoff/pending lists the open row of the ALC and what is not built yet: the drawn DAC and comparator, the logic's OpenROAD flow, the 40-sample
-runs of the search and of the DAC, and the second gain range. The
+runs of the search and of the DAC, and the layout of the second range's cell. The
 datasheet, doc/datasheet.rst, gives every figure with its minimum, typical
 and maximum over the corners.
 
@@ -298,7 +330,7 @@ The folders follow the flow from schematic to sign-off.
 | bench/ | ngspice testbenches and their shared fixtures |
 | model/ | the Verilog-A model, the model bench and its decks |
 | records/ | the long records on the model, their decks and script |
-| scripts/ | the EXTBlock step, the rule measurement, the layout pictures, the datasheet plots and the search logic's testbench script |
+| scripts/ | the EXTBlock step, the rule measurement, the layout pictures, the datasheet plots, the search logic's testbench script and the document check |
 | signoff/ | pelora.toml, tia_core.toml, tia_bias.toml, acm_out.toml, the locked limits and the pending list |
 | crossings/ | the crossings configuration and its report script |
 | tests/ | own tests of the measurements, their cases, the search logic's testbenches (tests/sar) and the planted faults |
