@@ -1720,7 +1720,8 @@ GAIN high puts Rf2 and Cf2 in parallel with Rf and Cf, which gives 25 kOhm
 of transimpedance for 0 to 16 uA of photocurrent over the same 0.3 V to
 0.7 V of OUT. The range sits in its own cell, tia_gain, placed beside the
 left edge of the drawn core where FB and INN leave it, so the core is
-unchanged. tia_gain is a schematic and is not drawn yet.
+unchanged. tia_gain is a schematic and is not drawn yet, and the
+behavioural model of section 9 covers the default range alone.
 
 13.1 Operation
 ~~~~~~~~~~~~~~
