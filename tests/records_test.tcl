@@ -256,25 +256,7 @@ proc run_case {name} {
     }
     if {[dict get $case fails]} { return [list 0 "measured, but should fail"] }
 
-    set ok 1
-    set notes {}
-    foreach check [dict get $case expect] {
-        lassign $check key value tolerance
-        if {![dict exists $figures $key]} {
-            set ok 0
-            lappend notes "no figure $key"
-            continue
-        }
-        set figure [dict get $figures $key]
-        if {$value eq "none" || $figure eq "none"} {
-            if {$figure ne $value} { set ok 0 }
-            lappend notes "$key = $figure (expected $value)"
-            continue
-        }
-        if {abs($figure - $value) > $tolerance} { set ok 0 }
-        lappend notes "$key = [format %.7g $figure] (expected $value +- $tolerance)"
-    }
-    return [list $ok [join $notes ", "]]
+    return [check_figures $figures [dict get $case expect]]
 }
 
 # ----------------------------------------------------------------------------

@@ -13,6 +13,30 @@ proc case_names {folder} {
     }]]
 }
 
+# Figures against the expectations {key value tolerance} of a case, as
+# {ok text}. A value of none expects the figure to be none.
+proc check_figures {figures expect} {
+    set ok 1
+    set notes {}
+    foreach check $expect {
+        lassign $check key value tolerance
+        if {![dict exists $figures $key]} {
+            set ok 0
+            lappend notes "no figure $key"
+            continue
+        }
+        set figure [dict get $figures $key]
+        if {$value eq "none" || $figure eq "none"} {
+            if {$figure ne $value} { set ok 0 }
+            lappend notes "$key = $figure (expected $value)"
+            continue
+        }
+        if {abs($figure - $value) > $tolerance} { set ok 0 }
+        lappend notes "$key = [format %.7g $figure] (expected $value +- $tolerance)"
+    }
+    return [list $ok [join $notes ", "]]
+}
+
 proc report_cases {label names misses command} {
     set passed 0
     set failed 0
