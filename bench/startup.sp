@@ -1,10 +1,12 @@
 * startup.sp  Start-up of the front end from power-down
 * ============================================================================
-* The final value is 0.3 V plus 2 uA through the feedback resistor's own
-* value. A front end that stays low before the release and ends within 10 mV
-* of that value is timed to the last sample outside 4 mV of it. Any other
-* outcome prints a settle time of 1 ms, and so does an output that never
-* rises 0.1 V above the reference.
+* The final value is OUT at DC with PD low, in the bench's mode (default, or
+* a code held with its ambient current). The same DC sweep takes the
+* transimpedance from 0 to 2 uA, and a front end whose transimpedance is off
+* by more than 20 % prints a settle time of 1 ms, because a dead front end
+* also ends at its own DC point. A front end that stays low before the
+* release and ends within 10 mV of the final value is timed to the last
+* sample outside 4 mV of it. Any other outcome prints 1 ms as well.
 
 .param vdd=1.2
 .include fixture.inc
@@ -20,31 +22,32 @@ iph inph 0 dc 2u
 .control
 save v(out) v(in) i(vph)
 
-* final value at PD low
-* A one-point DC sweep holds PD low. An op would take the PWL's value at t = 0.
-dc vpds 0 0 1
-let rf_own = (v(out) - v(in))/(i(vph) + v(in)/1g)
-let vfinal = 0.3 + 2u*rf_own
+* final value and transimpedance at PD low
+* A DC sweep holds PD low. An op would take the PWL's value at t = 0.
+dc iph 0 2u 2u
+let vfinal = v(out)[1]
+let zt_own = (v(out)[1] - v(out)[0])/(i(vph)[1] - i(vph)[0])
+let rf_own = (v(out)[1] - v(out)[0] - v(in)[1] + v(in)[0])/(i(vph)[1] - i(vph)[0] + (v(in)[1] - v(in)[0])/1g)
 
 * release
-tran 10n 30u 0 20n
+tran 10n 45u 0 20n
 meas tran out_pre find v(out) at=4.99u > /dev/null
-meas tran out_end avg v(out) from=29u to=30u > /dev/null
+meas tran out_end avg v(out) from=44u to=45u > /dev/null
 let outside = abs(v(out) - dc1.vfinal) gt 4m
 let t_last  = vecmax(time*outside)
 let t_stop  = time[length(time)-1]
 
 * checks
 let out_low_before_release = abs(out_pre) lt 50m
-* A dead front end also ends at its own DC point, so the output must have
-* risen at least 0.1 V above the reference as well.
-let woke    = (abs(out_end - dc1.vfinal) lt 10m)*(out_end gt 0.4)
+let alive   = abs(dc1.zt_own/1k - 100) lt 20
+let woke    = alive*(abs(out_end - dc1.vfinal) lt 10m)
 let settled = t_last lt t_stop
 let valid   = out_low_before_release*woke*settled
 let settle_us  = valid*(t_last - 5u)/1u + (1 - valid)*1e3
 let final_v    = out_end
 let expected_v = dc1.vfinal
+let zt_kohm    = dc1.zt_own/1000
 let rf_kohm    = dc1.rf_own/1000
-print settle_us out_low_before_release woke final_v expected_v rf_kohm
+print settle_us out_low_before_release woke final_v expected_v zt_kohm rf_kohm
 .endc
 .end
