@@ -44,7 +44,7 @@ T {sinks IT, IO, IA and IL, one cascoded copy each} 600 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M3 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l11 lab=IT}
 C {lab_pin.sym} 580 -300 0 0 {name=l12 lab=IBIAS}
-C {lab_pin.sym} 620 -270 0 1 {name=l13 lab=st}
+C {lab_pin.sym} 620 -270 0 1 {name=l13 lab=st_c}
 C {lab_pin.sym} 620 -300 0 1 {name=l14 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -160 0 0 {name=M4 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -190 0 1 {name=l15 lab=st}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 620 -160 0 1 {name=l18 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=M5 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l19 lab=IO}
 C {lab_pin.sym} 880 -300 0 0 {name=l20 lab=IBIAS}
-C {lab_pin.sym} 920 -270 0 1 {name=l21 lab=so}
+C {lab_pin.sym} 920 -270 0 1 {name=l21 lab=so_c}
 C {lab_pin.sym} 920 -300 0 1 {name=l22 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -160 0 0 {name=M6 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -190 0 1 {name=l23 lab=so}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 920 -160 0 1 {name=l26 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=M7 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l27 lab=IA}
 C {lab_pin.sym} 1180 -300 0 0 {name=l28 lab=IBIAS}
-C {lab_pin.sym} 1220 -270 0 1 {name=l29 lab=sa}
+C {lab_pin.sym} 1220 -270 0 1 {name=l29 lab=sa_c}
 C {lab_pin.sym} 1220 -300 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -160 0 0 {name=M8 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -190 0 1 {name=l31 lab=sa}
@@ -96,16 +96,22 @@ C {lab_pin.sym} 220 210 0 1 {name=l39 lab=PDB}
 C {lab_pin.sym} 180 240 0 0 {name=l40 lab=PD}
 C {lab_pin.sym} 220 270 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 220 240 0 1 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 70 0 1 {name=l43 lab=IBIAS}
-C {lab_pin.sym} 580 100 0 0 {name=l44 lab=PD}
-C {lab_pin.sym} 620 130 0 1 {name=l45 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 70 0 1 {name=l43 lab=st_c}
+C {lab_pin.sym} 580 100 0 0 {name=l44 lab=PDB}
+C {lab_pin.sym} 620 130 0 1 {name=l45 lab=st}
 C {lab_pin.sym} 620 100 0 1 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 70 0 1 {name=l47 lab=b}
-C {lab_pin.sym} 880 100 0 0 {name=l48 lab=PD}
-C {lab_pin.sym} 920 130 0 1 {name=l49 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 70 0 1 {name=l47 lab=so_c}
+C {lab_pin.sym} 880 100 0 0 {name=l48 lab=PDB}
+C {lab_pin.sym} 920 130 0 1 {name=l49 lab=so}
 C {lab_pin.sym} 920 100 0 1 {name=l50 lab=VSS}
-T {both mirror gates to VSS, so every sink is off} 640 150 0 0 0.2 0.2 {}
-T {M11 and M12: W = 0.3 um at the shortest L leaks least when off
-(0.6 nA each at ff_hot), which the reference would otherwise lose} 640 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 1 {name=l59 lab=sa_c}
+C {lab_pin.sym} 1180 100 0 0 {name=l60 lab=PDB}
+C {lab_pin.sym} 1220 130 0 1 {name=l61 lab=sa}
+C {lab_pin.sym} 1220 100 0 1 {name=l62 lab=VSS}
+T {IT, IO and IA open in power-down, while the reference and IL stay on
+and hold the DAC's gate line. The switches sit under the cascodes,
+because a cascode drain that swings by 1 V at the release couples
+into IBIAS and b} 640 160 0 0 0.2 0.2 {}
