@@ -8,19 +8,21 @@ start tia_bias
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The power-down devices and the IBIAS and b columns stand on the left. The
+# The power-down inverter and the IBIAS and b columns stand on the left. The
 # bottom devices form one row of equal pitch with a dummy at each end, and
 # each cascode sits straight above the drain of its bottom device in a second
-# row of the same pitch. RB lies on its side above both rows. VSS runs along
-# the bottom edge and every other port leaves at the top edge.
+# row of the same pitch. The IT, IO and IA switches stand between the two
+# rows, above the lower tie row. RB lies on its side above both rows. VSS runs
+# along the bottom edge and every other port leaves at the top edge.
 
 set pitch     18.0
 set column_x  32.0
 set bottom_y  2.4
-set cascode_y 12.0
-set drain_y   15.0
-set tie_y     {0.0 5.2 19.0 34.5}
-set unit_y    21.5
+set switch_y  7.0
+set cascode_y 14.5
+set drain_y   17.5
+set tie_y     {0.0 5.2 21.5 37.0}
+set unit_y    24.0
 set unit_step 2.2
 set unit_l    92.6
 set res_left  22.0
@@ -29,12 +31,13 @@ set b_x       18.5
 set pd_x      1.25
 set vdd_x     7.5
 set right     150.0
-set top       37.0
+set top       39.5
 
 set bottom_row  {DB0 M2 M4 M6 M8 M14 DB1}
 set cascode_row {DC0 M1 M3 M5 M7 M13 DC1}
 set inner       {s0 st so sa sl}
 set sinks       {M3 IT M5 IO M7 IA M13 IL}
+set switches    {2 M11 3 M12 4 M15}
 
 set pad_x     [expr {$unit_l / 2 + 0.28}]
 set res_x     [expr {$res_left + $pad_x}]
@@ -94,7 +97,8 @@ vias 3 4 $b_x $b_y1
 # Cascodes
 # ----------------------------------------------------------------------------
 # 2 x 10u/2u, the source strip over the bottom drain, which it reaches by a
-# Metal2 link named after the node.
+# Metal2 link named after the node. The switched links are drawn with their
+# switches.
 
 for {set i 0} {$i < 7} {incr i} {
     mos [lindex $cascode_row $i] sg13_lv_nmos $drain($i) $cascode_y 2 10 2
@@ -108,7 +112,9 @@ tie_gate DC1 right
 
 for {set i 1} {$i <= 5} {incr i} {
     set x $drain($i)
-    wire metal2 0.3 $x $bottom_y $x $cascode_y
+    if {![dict exists $switches $i]} {
+        wire metal2 0.3 $x $bottom_y $x $cascode_y
+    }
     box values [expr {$x - 0.15}]um [expr {$bottom_y + 2.0}]um [expr {$x + 0.15}]um [expr {$bottom_y + 2.3}]um
     label [lindex $inner [expr {$i - 1}]] c metal2
 }
@@ -117,6 +123,7 @@ for {set i 1} {$i <= 5} {incr i} {
 gates M1 M13
 set gate_y [gate_via M1 $drain(1) 3]
 wire metal3 0.5 $ibias_x $gate_y $drain(1) $gate_y
+wire metal3 0.6 $ibias_x $gate_y $ibias_x $top
 
 # b from the reference cascode's drains to the b column
 strap $drain_y M1 drains [expr {$b_x - 0.25}]
@@ -171,47 +178,21 @@ label b c metal4
 # ----------------------------------------------------------------------------
 # Power-down
 # ----------------------------------------------------------------------------
-# M10, M11 and M12 share the bottom row's ties and one gate bar, their tops
-# aligned. M9 sits above them in its own n-well with a tie ring on VDD.
+# M10 shares the bottom row's ties. M9 sits above it in its own n-well with a
+# tie ring on VDD.
 
 mos M10 sg13_lv_nmos 3.0 2.3 1 0.5 0.13
-mos M11 sg13_lv_nmos 6.0 $bottom_y 1 0.3 0.13
-mos M12 sg13_lv_nmos 9.0 $bottom_y 1 0.3 0.13
-foreach name {M10 M11 M12} {
-    drop $name sources [expr {[lindex $tie_y 0] + 0.6}]
-}
+drop M10 sources [expr {[lindex $tie_y 0] + 0.6}]
 
-# Metal1 and Metal2 pads on the narrow strips for their minimum areas (M1.d,
-# M2.d)
-foreach name {M11 M12} {
-    set x [lindex [strips $name drains] 0]
-    rect metal1 [expr {$x - 0.15}] [expr {$bottom_y - 0.5}] [expr {$x + 0.15}] $bottom_y
-}
-foreach name {M10 M11 M12} {
-    set x [lindex [strips $name sources] 0]
-    lassign $::shape($name) x0 y0
-    rect metal2 [expr {$x - 0.15}] [expr {$y0 - 0.3}] [expr {$x + 0.15}] [expr {$y0 + 0.3}]
-}
+# Metal2 pad on the narrow source strip for its minimum area (M2.d)
+set x [lindex [strips M10 sources] 0]
+rect metal2 [expr {$x - 0.15}] 2.0 [expr {$x + 0.15}] 2.6
 
 # PD bar out to the PD column
-lassign [bar M11] bar_y1 bar_y2
-rect metal1 [expr {$pd_x - 0.25}] $bar_y1 [lindex [strips M12 all] end] $bar_y2
+lassign [bar M10] bar_y1 bar_y2
+rect metal1 [expr {$pd_x - 0.25}] $bar_y1 [lindex [strips M10 all] end] $bar_y2
 vias 1 2 $pd_x [expr {$bar_y2 + 0.15}]
 set pd_y1 [expr {$bar_y2 - 0.1}]
-
-# M11 drain to IBIAS, M12 drain to b
-set link_y 4.2
-set x [lindex [strips M11 drains] 0]
-wire metal2 0.3 $x $bottom_y $x $link_y
-vias 2 3 $x $link_y
-wire metal3 0.5 $x $link_y $ibias_x $link_y
-
-set x [lindex [strips M12 drains] 0]
-wire metal2 0.3 $x $bottom_y $x $link_y
-wire metal2 0.5 $x $link_y $b_x $link_y
-vias 2 4 $b_x $link_y
-
-wire metal3 0.6 $ibias_x $link_y $ibias_x $top
 
 # M9
 set m9_x 6.0
@@ -242,6 +223,36 @@ vias 1 2 $vdd_x [expr {$ring_y2 - 0.3}]
 wire metal2 0.5 $vdd_x [expr {$ring_y2 - 0.3}] $vdd_x $top
 
 # ----------------------------------------------------------------------------
+# Sink switches
+# ----------------------------------------------------------------------------
+# Each switch has its drain strip under the cascode's source. The link from
+# the bottom drain jogs below the switch over to its source strip, because
+# the two strips are too close for Metal2 wires side by side. The gate bar
+# runs out to the right to a via stack on the PDB line in Metal3.
+
+set jog_y [expr {$switch_y - 1.0}]
+foreach {i name} $switches {
+    set x $drain($i)
+    mos $name sg13_lv_nmos [expr {$x + 0.255}] $switch_y 1 1 0.13
+    set source_x [lindex [strips $name sources] 0]
+
+    wire metal2 0.3 $x $bottom_y $x $jog_y
+    wire metal2 0.3 $x $jog_y $source_x $jog_y
+    wire metal2 0.3 $source_x $jog_y $source_x [expr {$switch_y - 0.3}]
+    wire metal2 0.3 $x [expr {$switch_y + 0.3}] $x $cascode_y
+    box values [expr {$x - 0.15}]um [expr {$switch_y + 1.5}]um [expr {$x + 0.15}]um [expr {$switch_y + 1.8}]um
+    label [lindex $inner [expr {$i - 1}]]_c c metal2
+
+    lassign [bar $name] bar_y1 bar_y2
+    set gate_x [expr {$source_x + 0.75}]
+    rect metal1 $x $bar_y1 $gate_x $bar_y2
+    set pdb_y [gate_via $name $gate_x 3]
+}
+
+vias 2 3 $pdb_x $pdb_y
+wire metal3 0.5 $pdb_x $pdb_y $gate_x $pdb_y
+
+# ----------------------------------------------------------------------------
 # Substrate ties
 # ----------------------------------------------------------------------------
 # The lower two rows run the full width, the upper two close a ring around RB
@@ -268,7 +279,7 @@ rect metal1 0 -1.4 $right 0.6
 # Every generator call locks the no-fill types again.
 
 foreach layer {obsactive obspoly} { tech unlock $layer }
-foreach name [concat $bottom_row $cascode_row $units] {
+foreach name [concat $bottom_row $cascode_row [dict values $switches] $units] {
     select cell $name
     set area [box values]
     foreach layer {obsactive obspoly} {

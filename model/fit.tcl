@@ -259,23 +259,36 @@ dict set card in_psd [expr {$guess * $excess / $guessed}]
 # ----------------------------------------------------------------------------
 # Wake-up
 # ----------------------------------------------------------------------------
-# The state crosses half-way after twake ln 2, and OUT then follows the poles
-# to half its swing after about the step delay. One correction run puts the
-# model's half-way time on the transistors'.
+# The state crosses half-way after twake ln 2, and OUT then follows the poles.
+# The first guess puts the half-way time on the transistors', and secant
+# steps then put the settling time there, because the transistors settle
+# with a tail that the poles alone do not have. The settling time grows with
+# twake, but not by ln 2 alone, since the gate's own width is one of the
+# state's.
 
-proc model_wake_half {folder card_path card} {
+proc model_wake {folder card_path card} {
     write_card $card_path $card
     simulate $folder wake
     set rows [read_table [file join $folder wake.txt] 2]
-    return [step_delay [column $rows 0] [column $rows 1] $::wake_edge]
+    return [settle_time [column $rows 0] [column $rows 1] $::wake_edge $::wake_band]
 }
 
+set target [dict get $measured wake]
 set twake [expr {([dict get $measured wake_half] - [dict get $measured delay]) / log(2)}]
 if {$twake <= 0} { error "the transistors wake faster than they step" }
 dict set card twake $twake
-set twake [expr {$twake + ([dict get $measured wake_half] - [model_wake_half $quiet $model_card $card]) / log(2)}]
-if {$twake <= 0} { error "no wake-up time fits the transistors" }
-dict set card twake $twake
+set settled [model_wake $quiet $model_card $card]
+set slope [expr {log(2)}]
+for {set step 0} {$step < 4 && abs($settled - $target) > 0.002 * $target} {incr step} {
+    set next [expr {$twake + ($target - $settled) / $slope}]
+    if {$next <= 0} { error "no wake-up time fits the transistors" }
+    dict set card twake $next
+    set moved [model_wake $quiet $model_card $card]
+    if {$moved != $settled} { set slope [expr {($moved - $settled) / ($next - $twake)}] }
+    if {$slope <= 0} { error "the model's settling time does not grow with twake" }
+    set twake   $next
+    set settled $moved
+}
 write_card $model_card $card
 
 # ----------------------------------------------------------------------------

@@ -188,10 +188,13 @@ close $file
 # x = f/f0: 1.271185 MHz for q = 1 at 1 MHz and 3 MHz sqrt(10^0.15 - 1) =
 # 1.926873 MHz for q = 0.5. 4kT/100k at 300.15 K is (0.40714 pA)^2 per Hz,
 # and 4kT 1k is (4.0714 nV)^2 per Hz. The 1 kOhm in series with the hold and
-# the 2 pF photodiode add 2 ns of delay. The stand-ins wake 0.5 us ln 2 after
-# PD crosses 0.6 V, 5 ns into its edge, so at 0.3516 us, and draw 50 uA at
-# 0.5 V through 10 kOhm. At 2 uA their OUT - VDD/2 goes from -0.125 V at
-# 0.25 V to +0.03 V at 0.26 V, so they work from 0.2581 V. Two poles delay
+# the 2 pF photodiode add 2 ns of delay. The stand-ins drive their poles from
+# 0.5 us ln 2 after PD crosses 0.6 V, 5 ns into its edge, so from 0.3516 us,
+# and OUT then rises from 0 V to 0.5 V through Q = 1 at 1 MHz: half-way at
+# 0.5576 us and into 4 mV at 1.7726 us, which the model's settling time
+# matches after the fit. They draw 50 uA at 0.5 V through 10 kOhm. At 2 uA
+# their OUT - VDD/2 goes from -0.125 V at 0.25 V to +0.03 V at 0.26 V, so
+# they work from 0.2581 V. Two poles delay
 # by 1 / (w0 q) at low frequency, 318.31 ns for q = 0.5 at 1 MHz, and a
 # 400 mV step through a 100 ns pole settles into 4 mV after 460.5 ns.
 
@@ -204,7 +207,8 @@ set tests {
         clip_error_mv 0.0 1.0  zt_error_pct 0.0 0.01  en_density_nv 4.0714 0.2
         tau_ns 2.0 0.5  delay_error_pct 0.0 1.0  wide_noise_error_pct 0.0 3.0
         supply_point_ua 50.0 0.5  vsupply_v 0.6 0.005  supply_error_ua 0.0 0.5  vwork_v 0.2581 0.003
-        wake_half_us 0.3516 0.01  model_wake_half_us 0.3516 0.01  wake_us 0.3516 0.02}}
+        wake_half_us 0.5576 0.01  model_wake_half_us 0.5576 0.02  wake_us 1.7726 0.02
+        model_wake_us 1.7726 0.02  wake_error_pct 0.0 0.5}}
     bench_q05 {expect_figures bench_q05 tia_q05.spice {
         f0_mhz 3.0 0.015  q 0.5 0.0025  bw_0ua_mhz 1.926873 0.005
         model_bw_0ua_mhz 1.926873 0.005  bw_error_pct 0.0 0.5

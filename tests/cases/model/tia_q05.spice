@@ -10,7 +10,8 @@ vsense hold  IN  0
 rnoise hold  IN  100k
 evref  base  VSS  VREF VSS 1
 hsense sense base vsense 100k
-rq     sense mid  2k noisy=0
+bgate  drive VSS  v = v(sense, VSS) * u(v(wake, VSS) - 0.5)
+rq     drive mid  2k noisy=0
 lq     mid   pole 53.05165u
 cq     pole  VSS  53.05165p
 bout   OUT   VSS  v = min(max(v(pole, VSS), 0.05), v(VDD, VSS) - 0.1) * u(v(wake, VSS) - 0.5) * u(v(VDD, VSS) - 0.255)

@@ -3,8 +3,9 @@
 * OUT is held between 50 mV and VDD - 100 mV. The 100 kOhm across the input
 * ammeter gives a white input noise of 4kT/100k, and the 1 kOhm in series
 * with the hold an input voltage noise of 4kT 1k. The supply and bias pins
-* draw through fixed resistors, so half of idd flows at 0.6 V. OUT is
-* released 0.5 us ln 2 after PD crosses 0.6 V, and is off below VDD = 0.255 V.
+* draw through fixed resistors, so half of idd flows at 0.6 V. The poles are
+* driven from 0.5 us ln 2 after PD crosses 0.6 V, and OUT is off below VDD =
+* 0.255 V.
 
 .subckt pelora_tia_idle VDD VSS IBIAS VREF IN OUT PD ALC
 ein    base0 VSS VREF VSS 1
@@ -13,7 +14,8 @@ vsense hold  IN  0
 rnoise hold  IN  100k
 evref  base  VSS  VREF VSS 1
 hsense sense base vsense 100k
-rq     sense mid  1k noisy=0
+bgate  drive VSS  v = v(sense, VSS) * u(v(wake, VSS) - 0.5)
+rq     drive mid  1k noisy=0
 lq     mid   pole 159.1549u
 cq     pole  VSS  159.1549p
 bout   OUT   VSS  v = min(max(v(pole, VSS), 0.05), v(VDD, VSS) - 0.1) * u(v(wake, VSS) - 0.5) * u(v(VDD, VSS) - 0.255)
