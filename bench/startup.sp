@@ -15,7 +15,10 @@
 * 100 Newton steps at the end of gmin stepping, and would otherwise be found
 * only by the transient fallback.
 .option itl1=2000
-vpds pds 0 dc 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+* With a code held, the powered-down point at ss_cold is still found only by
+* ngspice's transient fallback, which leaves the DAC's gate line 13 mV from
+* rest. PD is therefore held for 35 us, by which time the line has settled.
+vpds pds 0 dc 0 pwl(0 {vdd} 35u {vdd} 35.01u 0)
 vph in inph 0
 iph inph 0 dc 2u
 
@@ -30,9 +33,9 @@ let zt_own = (v(out)[1] - v(out)[0])/(i(vph)[1] - i(vph)[0])
 let rf_own = (v(out)[1] - v(out)[0] - v(in)[1] + v(in)[0])/(i(vph)[1] - i(vph)[0] + (v(in)[1] - v(in)[0])/1g)
 
 * release
-tran 10n 45u 0 20n
-meas tran out_pre find v(out) at=4.99u > /dev/null
-meas tran out_end avg v(out) from=44u to=45u > /dev/null
+tran 50n 75u 0 50n
+meas tran out_pre find v(out) at=34.99u > /dev/null
+meas tran out_end avg v(out) from=74u to=75u > /dev/null
 let outside = abs(v(out) - dc1.vfinal) gt 4m
 let t_last  = vecmax(time*outside)
 let t_stop  = time[length(time)-1]
@@ -43,7 +46,7 @@ let alive   = abs(dc1.zt_own/1k - 100) lt 20
 let woke    = alive*(abs(out_end - dc1.vfinal) lt 10m)
 let settled = t_last lt t_stop
 let valid   = out_low_before_release*woke*settled
-let settle_us  = valid*(t_last - 5u)/1u + (1 - valid)*1e3
+let settle_us  = valid*(t_last - 35u)/1u + (1 - valid)*1e3
 let final_v    = out_end
 let expected_v = dc1.vfinal
 let zt_kohm    = dc1.zt_own/1000
