@@ -71,7 +71,9 @@ The cases and their stand-ins are listed in the table below. Where a bench picks
 | `yield_offset_short`  | `tia_short`                 | No operating point: no `offset_mv`                                            |
 | `noise_resistor`      | `tia_quiet`                 | 4kT/R of 100 kOhm and 1 GOhm over 1 kHz to 2 MHz: 0.5757 nA                   |
 | `supply_load`         | `tia_supply`                | 100 uA active, 1 uA powered down, plus 1.007 uA into IBIAS                    |
-| `startup_wake`        | `tia_wake`                  | 1 us pole released at 5 us: `settle_us` 4.82                                  |
+| `startup_wake`        | `tia_wake`                  | 1 us pole released at 35 us: `settle_us` 4.81, final value the DC point       |
+| `startup_offset`      | `tia_wake_offset`           | DC point 10 mV above 0.3 V + 2 uA x 100 kOhm: `settle_us` 4.83                |
+| `startup_follower`    | `tia_follower`              | Follower, half the transimpedance at DC: 1000                                 |
 | `startup_stuck`       | `tia_stuck`                 | 1 s pole, never wakes: 1000                                                   |
 | `startup_nopd`        | `tia_nopd`                  | PD ignored, high before the release: 1000                                     |
 | `startup_open`        | `tia_open`                  | OUT floating: 1000                                                            |
@@ -91,6 +93,12 @@ The cases and their stand-ins are listed in the table below. Where a bench picks
 | `alc_worst_first`     | `alc_worst_first`           | Residual below dark, worst at 0.3 uA: 4.8 LSB                                 |
 | `alc_half_gain`       | `alc_half_gain`             | 50 kOhm: `zt_kohm` 50, `residual_lsb` 1000                                    |
 | `alc_no_done`         | `alc_no_done`               | DONE never rises: `search_us` and `residual_lsb` 1000                         |
+| `alc_wake_ideal`      | `alc_wake_ideal`            | 20 nA left after the search: 0.3152 LSB, 8.5 us, 100 kOhm, code 83            |
+| `alc_wake_late`       | `alc_wake_late`             | DAC gate line falling 20 mV/us from the PD release: OUT 49.9 mV, 40.0208 LSB  |
+| `alc_wake_no_done`    | `alc_wake_no_done`          | DONE never rises: `search_us` and `residual_lsb` 1000                         |
+| `alc_wake_half_gain`  | `alc_wake_half_gain`        | 50 kOhm: `zt_kohm` 50, `residual_lsb` 1000                                    |
+| `alc_wake_done_first` | `alc_wake_ideal`            | START 12 us after the release, after DONE: 1000                               |
+| `alc_wake_no_start`   | `alc_wake_ideal`            | START 40 us after the release, after the run: 1000                            |
 | `alc_noise_dac`       | `alc_noise_dac`             | 25 kOhm at IN with code 127, through the bench's VREF: 1.1622 nA              |
 | `alc_noise_open`      | `alc_noise_open`            | DAC that cancels nothing, OUT 794 mV up: `added_na` 1000                      |
 | `alc_idle`            | `alc_idle`                  | 4.012 uA with ALC low, 6.012 uA with ALC high                                 |
