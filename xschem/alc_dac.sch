@@ -46,24 +46,25 @@ C {lab_pin.sym} 1280 -760 0 1 {name=l10 lab=pdb}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1260 -640 0 0 {name=xdo1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1200 -660 0 0 {name=l11 lab=pdb}
 C {lab_pin.sym} 1200 -620 0 0 {name=l12 lab=ALC}
-C {lab_pin.sym} 1320 -640 0 1 {name=l13 lab=dump_off}
+C {lab_pin.sym} 1320 -640 0 1 {name=l13 lab=stop}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1440 -640 0 0 {name=xdo2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1400 -640 0 0 {name=l14 lab=dump_off}
-C {lab_pin.sym} 1480 -640 0 1 {name=l187 lab=dump_on}
+C {lab_pin.sym} 1400 -640 0 0 {name=l14 lab=stop}
+C {lab_pin.sym} 1480 -640 0 1 {name=l187 lab=stop_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -540 0 0 {name=MPD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -570 0 1 {name=l188 lab=VDD}
+C {lab_pin.sym} 1580 -540 0 0 {name=l189 lab=stop_b}
+C {lab_pin.sym} 1620 -510 0 1 {name=l190 lab=IREF}
+C {lab_pin.sym} 1620 -540 0 1 {name=l191 lab=VDD}
 T {With ALC high the DAC keeps running through power-down, so a held
-code is valid as soon as PD falls. Stopping the units would kick the
-gate line by about 0.13 V, which IL takes some 20 us to restore.
-With ALC low, PD opens the dump and every unit stops} 1520 -680 0 0 0.2 0.2 {}
+code is valid as soon as PD falls. With ALC low, PD pulls the gate line
+to VDD and every unit stops, because units merely cut off at their
+drains kick the line on both edges of PD and, hot, still leak through
+the dump's junctions} 1720 -580 0 0 0.2 0.2 {}
 T {dump} 1200 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -440 0 0 {name=MDUMP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -470 0 1 {name=l15 lab=dump}
 C {lab_pin.sym} 1180 -440 0 0 {name=l16 lab=dump}
-C {lab_pin.sym} 1220 -410 0 1 {name=l17 lab=dump_s}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -340 0 0 {name=MDS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -370 0 1 {name=l188 lab=dump_s}
-C {lab_pin.sym} 1180 -340 0 0 {name=l189 lab=dump_on}
-C {lab_pin.sym} 1220 -310 0 1 {name=l190 lab=VSS}
-C {lab_pin.sym} 1220 -340 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 1220 -410 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 1220 -440 0 1 {name=l18 lab=VSS}
 T {the off bits' current holds the dump near VREF,
 so an off switch at IN has its gate 0.3 V below its source} 1320 -470 0 0 0.2 0.2 {}

@@ -99,6 +99,9 @@ The cases and their stand-ins are listed in the table below. Where a bench picks
 | `alc_wake_half_gain`  | `alc_wake_half_gain`        | 50 kOhm: `zt_kohm` 50, `residual_lsb` 1000                                    |
 | `alc_wake_done_first` | `alc_wake_ideal`            | START 12 us after the release, after DONE: 1000                               |
 | `alc_wake_no_start`   | `alc_wake_ideal`            | START 40 us after the release, after the run: 1000                            |
+| `alc_ready_rc`        | `alc_ready_rc`              | 2 us pole on IL: 15.58, 10.85 and 7.62 us after the ramp and the releases     |
+| `alc_ready_slow`      | `alc_ready_slow`            | 20 us pole, still moving at each segment's end: 1000                          |
+| `alc_ready_dead`      | `alc_ready_dead`            | IL held at VSS: 1000                                                          |
 | `alc_noise_dac`       | `alc_noise_dac`             | 25 kOhm at IN with code 127, through the bench's VREF: 1.1622 nA              |
 | `alc_noise_open`      | `alc_noise_open`            | DAC that cancels nothing, OUT 794 mV up: `added_na` 1000                      |
 | `alc_idle`            | `alc_idle`                  | 4.012 uA with ALC low, 6.012 uA with ALC high                                 |
