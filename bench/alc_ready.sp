@@ -5,9 +5,11 @@
 * at 122 us with ALC high and code 126 held over 7.9 uA of ambient. Each
 * figure is the time from the event to the last sample of the DAC's gate
 * line (IL) outside 0.2 mV of the value it ends its segment at, which is
-* 0.15 % of the DAC's current. A segment whose line still moves by more than
-* 0.02 mV over its last 2 us prints 1000, and so does every figure when the
-* line does not end the first segment between 0.1 V and 0.2 V below VDD.
+* 0.15 % of the DAC's current. The largest step of the line after the
+* release with the code held is printed as well. A segment whose line still
+* moves by more than 0.02 mV over its last 2 us prints 1000, and so does
+* every figure when the line does not end the first segment between 0.1 V
+* and 0.2 V below VDD.
 
 .param vdd=1.2
 .include ../spice/pelora_tia.spice
@@ -58,6 +60,7 @@ let vdd_end = v(vdd)[length(v(vdd))-1]
 let events = vector(3)
 let ends   = vector(3)
 let ready  = vector(3)
+let steps  = vector(3)
 let events[0] = 1u
 let events[1] = 65.01u
 let events[2] = 122.01u
@@ -79,6 +82,7 @@ while k < 3
   let gap     = gap*(gap gt 0)
   let settled = abs(line_last - line_tail) lt 0.02m
   let ready[k] = settled*gap/1u + (1 - settled)*1000
+  let steps[k] = vecmax(inside*abs(v(xdut.il) - line_end))
   if k eq 0
     let line_up = line_end
   end
@@ -93,7 +97,8 @@ let alive = (line_up gt 0.1)*(line_up lt vdd_end - 0.2)
 let ready_powerup_us = alive*ready[0] + (1 - alive)*1000
 let ready_release_us = alive*ready[1] + (1 - alive)*1000
 let ready_hold_us    = alive*ready[2] + (1 - alive)*1000
+let hold_step_mv     = alive*steps[2]/1m + (1 - alive)*1000
 let line_v = line_up
-print ready_powerup_us ready_release_us ready_hold_us line_v
+print ready_powerup_us ready_release_us ready_hold_us hold_step_mv line_v
 .endc
 .end
