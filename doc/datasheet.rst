@@ -19,9 +19,10 @@ mirrors. Each senses its current on two ratioed rppd arrays, and a small
 symmetrical OTA drives the gate of a PMOS pass device until both resistor
 drops are equal, so the copy holds with the pass device in its linear
 region at the bottom of the rail. A 1 uA bias current sets every current
-in the block through tia_bias, and a power-down pin turns the whole block
-off. The reference and the three sinks of tia_bias have bottom devices of
-2 um by 16 um in strong inversion under cascodes.
+in the block through tia_bias, and a power-down pin turns the block off
+but for that reference and the sink IL of the ambient-light DAC. The
+reference and the four sinks of tia_bias have bottom devices of 2 um by
+16 um in strong inversion under cascodes.
 
 .. code-block:: text
 
@@ -30,7 +31,7 @@ off. The reference and the three sinks of tia_bias have bottom devices of
       |                     |                    |
   tia_bias            acm_tail 1:20        acm_out 1:150
   IBIAS, PD           20 uA |              150 uA |
-  IT IO IA, PDB             v                     v
+  IT IO IA IL, PDB          v                     v
                       PMOS pair --------> Miller stage ---+---> OUT
   VREF 0.3 V -------> INP    INN                          |
                               ^                           |
@@ -144,13 +145,12 @@ also those of the testbenches in bench/.
 -----------------------------
 
 The figures of sections 4, 5, 6 and 9 come from one whole run of
-`signoff run signoff/pelora.toml` in CI's run of `make check` at commit
-35e8db0, called the front-end run below. In that run the ambient-light
-cancellation is attached and idle (ALC low, code 0) wherever a bench
-places the front end, and the run ended in SIGNOFF OPEN with only the
-row alc_noise open. Section 12.3 gives the ALC's own rows from the same
-run. The second range's cell was attached after that run, and section 13.4
-gives the locked rows again with it attached and off.
+`signoff run signoff/pelora.toml` at commit 76f4ac7, called the front-end
+run below. In that run the ambient-light cancellation is attached and idle
+(ALC low, code 0) and the second range's cell attached and off (GAIN low)
+wherever a bench places the front end, and the run ended in SIGNOFF OPEN
+with the rows alc_noise and alc_wake open. Section 12.3 gives the ALC's own
+rows from the same run.
 Typical is the tt corner, and minimum and maximum are taken over the five
 corners of the table below. Every testbench that places the front end
 simulates tia_core and tia_bias as their extracted netlists (wiring
@@ -244,8 +244,8 @@ one.
      - extracted
    * - -3 dB bandwidth at 0 uA
      - 2.51
-     - 3.14
-     - 3.99
+     - 3.15
+     - 4.00
      - MHz
      - at least 2
      - ac
@@ -261,15 +261,15 @@ one.
    * - Peaking of the response
      - 0
      - 0
-     - 0.46
+     - 0.47
      - dB
      -
      - ac
      - extracted
    * - Phase margin of the transimpedance loop
-     - 54.2
-     - 61.7
-     - 67.9
+     - 54.1
+     - 61.6
+     - 67.8
      - deg
      - at least 50
      - loop
@@ -291,9 +291,9 @@ one.
      - encoder
      - extracted
    * - Delay of a 0 to 4 uA step to half its swing
-     - 62.0
-     - 78.4
-     - 98.4
+     - 62.2
+     - 78.5
+     - 98.6
      - ns
      -
      - model
@@ -315,9 +315,9 @@ one.
      - model
      - extracted
    * - Supply current at 0 uA, idle ALC included
-     - 253.3
-     - 269.1
-     - 279.7
+     - 253.1
+     - 269.0
+     - 279.9
      - uA
      -
      - model
@@ -325,7 +325,7 @@ one.
    * - Supply current at typical, 1.2 V, 27 C, bias source and idle ALC
        included
      -
-     - 270.1
+     - 270.0
      -
      - uA
      - at most 400
@@ -569,12 +569,15 @@ this datasheet.
 5. Power-down and start-up
 --------------------------
 
-PD high turns off the three bias sinks and both feedback OTAs, pulls both
-pass gates to VDD and the second-stage gate to VSS, and pulls OUT to VSS
-through an NMOS switch, so the next stage sees a defined low. The front end
-has no self-biased loop, because every current comes from IBIAS. After PD
-falls, each mirror loop finds its operating point from a pass gate at VDD.
-The characteristics from the front-end run are listed in the table below.
+PD high opens the sinks IT, IO and IA of tia_bias, turns off both feedback
+OTAs, pulls both pass gates to VDD and the second-stage gate to VSS, and
+pulls OUT to VSS through an NMOS switch, so the next stage sees a defined
+low. The bias reference and the sink IL stay on, because IL holds the gate
+line of the ambient-light DAC (section 12.1), so IBIAS must keep flowing
+through power-down. The front end has no self-biased loop, because every
+current comes from IBIAS. After PD falls, each mirror loop finds its
+operating point from a pass gate at VDD. The characteristics from the
+front-end run are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -588,44 +591,87 @@ The characteristics from the front-end run are listed in the table below.
      - Limit
      - Bench
      - View
-   * - Supply current into VDD with PD high
-     - 0.003
-     - 0.045
-     - 2.99
+   * - Supply current into VDD with PD high, ALC low
+     - 1.01
+     - 1.05
+     - 4.02
      - uA
      -
      - model
      - extracted
    * - OUT with PD high
      -
-     - 0.0006
-     - 0.082
+     - 0.0008
+     - 0.107
      - mV
      -
      - model
      - extracted
    * - Start-up, PD release to OUT within 4 mV of its final value at 2 uA
-     - 1.41
-     - 1.59
-     - 1.82
+     - 0.72
+     - 0.85
+     - 1.02
+     - us
+     - at most 20
+     - startup
+     - extracted
+   * - The same with code 126 held over 7.9 uA of ambient
+     - 0.63
+     - 0.74
+     - 3.07
      - us
      - at most 20
      - startup
      - extracted
 
-The largest power-down current is leakage at ff_hot. The supply bench,
-which also counts the bench's 1 uA bias source, gives 1.07 uA at tt. The
-bench checks that OUT is low before the release and that the front end
-wakes, and both checks held at every corner.
+The power-down current counts IL, which flows from VDD through the DAC's
+reference, and its largest value is leakage at ff_hot. The supply bench,
+which also counts the bench's 1 uA bias source, gives 2.07 uA at
+tt. With ALC high the DAC's units keep running through power-down, so the
+supply current then includes their 8.07 uA (the DAC's full scale at tt,
+section 12.3). The start-up bench checks that OUT is low before the release
+and that the front end wakes with a transimpedance within 20 % of
+100 kOhm, and both checks held at every corner. Its final value is OUT at
+DC with PD low, in the same mode. With a code held, the powered-down
+operating point at ss_cold is found only by ngspice's transient fallback,
+which stops before the DAC's gate line has settled, so the bench holds PD
+high for 35 us before the release.
 
-At ss_cold the powered-down operating point of the start-up transient
-needs more than ngspice's default 100 Newton steps (itl1) at the end of
-gmin stepping. The start-up bench raises itl1 to 2000, so that the point is
-found directly and not by ngspice's transient fallback. A .nodeset does not
-help there, not even one that holds every node at the solution to six
-digits. `signoff sim signoff/pelora.toml startup --corner ss_cold` gives
-1.69 us with the raised limit and 1.70 us through the fallback, and
-`--corner tt` gives 1.59 us either way.
+A search needs the DAC's gate line at rest. The least wait between each
+event and START is listed in the table below, from `signoff run
+signoff/pelora.toml` (bench alc_ready, extracted core and bias block). The
+wait ends when the gate line is within 0.2 mV of rest, 0.15 % of the DAC's
+current, and the limit of each row is the wait given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 28
+
+   * - Event
+     - Wait before START
+     - Worst, at
+     - Row
+   * - end of a 1 us supply ramp
+     - 40 us
+     - 34.7 us, ff_hot
+     - alc_ready_powerup
+   * - PD release with ALC low through power-down
+     - 40 us
+     - 36.8 us, ff_hot
+     - alc_ready_release
+   * - PD release with ALC high through power-down
+     - the start-up above
+     - 8.75 us, ff_hot
+     - alc_wake
+
+With ALC low, PD pulls the DAC's gate line to VDD, and IL alone brings it
+back after the release. With ALC high the line stays biased, the release
+moves it by at most 1.12 mV (ss_cold), and it is within 0.2 mV of rest
+8.75 us after the release at most, so a search may start once the front
+end has started. The row alc_wake starts a search 2.2 us after the release
+and holds its residual within 1 LSB at every corner but ss_hot, where the
+same search ends one code low with or without a power-down before it
+(section 12.3).
 
 6. Active current mirrors
 -------------------------
@@ -738,8 +784,10 @@ wiring, Rf, Cf, Cc and the resistor rows.
 
 In tia_bias the bottom devices form one row of equal pitch with a dummy at
 each end, and each cascode sits straight above the drain of its bottom
-device. RB lies on its side above both rows in a ring of substrate ties,
-with a shorted dummy at each end tied to the ring.
+device. The switches that open IT, IO and IA in power-down stand between
+the two rows, in the links from the bottom drains to the cascodes. RB lies
+on its side above both rows in a ring of substrate ties, with a shorted
+dummy at each end tied to the ring.
 
 .. image:: tia_bias.png
    :width: 480
@@ -759,11 +807,11 @@ and their figures are listed in the table below.
      - acm_out
    * - Area (um2)
      - 47216
-     - 5110.7
+     - 6182.5
      - 11944
    * - Width by height (um)
      - 240.7 by 196.2
-     - 132.1 by 38.7
+     - 150.1 by 41.2
      - 116.5 by 102.5
    * - DRC errors
      - 0
@@ -771,11 +819,11 @@ and their figures are listed in the table below.
      - 0
    * - LVS
      - 119 devices and 11 ports match
-     - 16 devices and 8 ports match
+     - 19 devices and 9 ports match
      - 49 devices and 8 ports match
    * - Extracted wiring capacitance (fF)
      - 2168
-     - 150.8
+     - 174.7
      - 806.4
    * - Extracted wiring resistors
      - not extracted
@@ -785,10 +833,10 @@ and their figures are listed in the table below.
      - core_phase_margin
      - bias_sinks
      - copy_out_drawn
-   * - Worst value, at ff_hot
-     - 54.3 deg
-     - 0.49 %
-     - +0.78 %
+   * - Worst value
+     - 54.3 deg, ff_hot
+     - 1.60 %, ss_hot
+     - +0.78 %, ff_hot
    * - Limit
      - at least 50 deg
      - at most 3 %
@@ -798,19 +846,22 @@ core_phase_margin closes the loop around the extracted core alone, fed by
 bench bias currents, and ranges from 54.3 deg to 68.7 deg over the five
 corners. bias_sinks is the largest error of any sink against the current
 that enters IBIAS, with each sink held at the voltage of its load in the
-front end, and ranges from 0.21 % to 0.49 %. Of the core's wiring, INN
+front end, and ranges from 0.21 % (ss_cold) to 1.60 % (ss_hot, IL, whose
+load is the DAC's reference diode 0.29 V above VSS). Of the core's wiring, INN
 carries 31.7 fF, FB 12.3 fF and OUT 102.9 fF. A run of `make rules` on
 this design, the own measurement of LU.b and of the wide-line spacing
 rules, finds no violation in tia_core or tia_bias.
 
-The present design follows three repairs. The bias reference was starved
+The present design follows four repairs. The bias reference was starved
 at ff_hot, which made every sink, and with them every current of the front
 end, 8 % high there. Its bottom devices became 2 um by 16 um in strong
-inversion and its power-down switches 0.3 um wide, which raised IBIAS to
-the range of section 2. The core was redrawn around a quiet input, with the
-pair and tia_fb at its edge, the guard ring, the second stage on its own
-strap and fill kept off the high-impedance nodes. Both mirrors gained the
-Kelvin tap on R2 of section 6.
+inversion, which raised IBIAS to the range of section 2. The core was
+redrawn around a quiet input, with the pair and tia_fb at its edge, the
+guard ring, the second stage on its own strap and fill kept off the
+high-impedance nodes. Both mirrors gained the Kelvin tap on R2 of section
+6. tia_bias lost the pull-downs that turned its reference off in
+power-down and gained the switches of IT, IO and IA, so that IL keeps the
+DAC's gate line biased (section 5).
 
 8. Typical curves
 -----------------
@@ -868,8 +919,8 @@ does in the transistors.
 The gate g turns the front end on. An enable, high while PD is below VDD/2
 and VDD is above the lowest working supply vwork, charges a wake-up state
 with the time constant twake, and g rises from 0 to 1 as that state crosses
-half-way. This gives the dead time in which the transistors' bias chain
-starts. With g at 0, OUT is at VSS and IN returns to OUT through zt, as IN
+half-way. This gives the time in which the transistors' mirrors and stages
+start. With g at 0, OUT is at VSS and IN returns to OUT through zt, as IN
 does through Rf in the transistors. The model draws idd from VDD, or idd_pd
 while off, times a logistic rise with VDD,
 1 / (1 + exp(-(VDD - vsupply) / wsupply)), and presents IBIAS as a
@@ -913,7 +964,9 @@ release at 2 uA. The fits are listed in the table below.
      - VDD where OUT rises past VDD/2 in the VDD sweep
    * - twake
      - the transistors' time from PD's fall to half of OUT's swing, less
-       their step delay, over ln 2, then corrected by one run of the model
+       their step delay, over ln 2, then up to four secant steps of the
+       model until its time from PD's fall to OUT within 4 mV is within
+       0.2 % of the transistors'
    * - rbias
      - IBIAS pin voltage over its current at 0 uA
 
@@ -944,23 +997,23 @@ listed in the table below.
      - -0.40
      - -0.88
    * - f0 (MHz)
-     - 3.185
-     - 3.313
-     - 2.553
-     - 4.025
-     - 3.106
+     - 3.175
+     - 3.302
+     - 2.543
+     - 4.013
+     - 3.098
    * - q
-     - 0.701
-     - 0.573
-     - 0.705
-     - 0.704
-     - 0.856
+     - 0.703
+     - 0.575
+     - 0.708
+     - 0.707
+     - 0.858
    * - tau (ns)
-     - 4.36
-     - 3.61
-     - 6.36
-     - 3.50
-     - 5.44
+     - 4.40
+     - 3.65
+     - 6.41
+     - 3.53
+     - 5.48
    * - vlow (mV)
      - 3.7
      - 3.1
@@ -977,56 +1030,56 @@ listed in the table below.
      - 0.471
      - 0.389
      - 0.501
-     - 0.434
+     - 0.435
      - 0.564
    * - sqrt(en_psd) (nV/sqrt(Hz))
-     - 23.8
-     - 18.5
-     - 31.7
-     - 18.0
-     - 30.8
+     - 24.0
+     - 18.6
+     - 31.9
+     - 18.1
+     - 30.9
    * - idd (uA)
-     - 269.1
-     - 253.3
-     - 261.1
+     - 269.0
+     - 253.1
+     - 260.8
      - 275.6
-     - 279.7
+     - 279.9
    * - idd_pd (nA)
-     - 44.5
-     - 3.45
-     - 303
-     - 11.7
-     - 2.99e+03
+     - 1.05e+03
+     - 1.01e+03
+     - 1.31e+03
+     - 1.02e+03
+     - 4.02e+03
    * - vsupply (V)
-     - 0.579
-     - 0.621
-     - 0.600
-     - 0.553
-     - 0.533
+     - 0.584
+     - 0.633
+     - 0.605
+     - 0.557
+     - 0.536
    * - wsupply (mV)
-     - 45.4
-     - 47.5
-     - 55.7
-     - 45.7
-     - 51.5
+     - 43.7
+     - 40.3
+     - 53.2
+     - 44.0
+     - 51.0
    * - vwork (V)
-     - 0.287
-     - 0.398
-     - 0.259
-     - 0.297
-     - 0.192
+     - 0.365
+     - 0.467
+     - 0.344
+     - 0.363
+     - 0.230
    * - twake (us)
-     - 1.271
-     - 1.468
-     - 1.357
-     - 1.178
-     - 1.033
+     - 0.661
+     - 0.697
+     - 0.812
+     - 0.571
+     - 0.666
    * - rbias (kOhm)
      - 500
      - 547
      - 541
      - 462
-     - 453
+     - 454
 
 The model's agreement with the transistors in the same decks is listed in
 the table below. The bandwidth error is the locked row model_bandwidth,
@@ -1047,7 +1100,7 @@ compiled model to its card rather than its shape.
      - ff_hot
      - Limit
    * - Bandwidth error, worse of 0 and 4 uA (%)
-     - 0.32
+     - 0.33
      - 0.27
      - 1.21
      - 0.21
@@ -1061,11 +1114,11 @@ compiled model to its card rather than its shape.
      - 0.01
      -
    * - Output noise error, 1 kHz to 100 MHz (%)
-     - 0.54
-     - 1.72
-     - 1.02
-     - 0.58
-     - 2.78
+     - 0.50
+     - 1.75
+     - 1.04
+     - 0.55
+     - 2.74
      - at most 10 (model_wide_noise)
    * - Clip level error (mV)
      - 0.07
@@ -1075,25 +1128,25 @@ compiled model to its card rather than its shape.
      - 0.01
      -
    * - Step delay error, half swing (%)
-     - 2.60
-     - 2.57
-     - 2.54
-     - 2.50
-     - 2.54
+     - 2.61
+     - 2.58
+     - 2.55
+     - 2.58
+     - 2.55
      - at most 3 (model_delay)
    * - Wake-up error, PD release to within 4 mV (%)
-     - 2.0
-     - 7.2
-     - 8.3
-     - 2.3
-     - 14.6
+     - 0.21
+     - 0.38
+     - 0.23
+     - 1.11
+     - 2.14
      - at most 20 (model_wake)
    * - Supply current error at VDD 0.5 V (uA)
-     - 1.6e-05
-     - 2.2e-06
-     - 3.3e-06
-     - 1.8e-05
-     - 1.5e-05
+     - 1.9e-05
+     - 3.9e-06
+     - 1.7e-05
+     - 3.4e-05
+     - 2.7e-05
      - at most 1 (model_low_supply)
 
 The figures behind the new rows are listed in the table below, from the
@@ -1110,77 +1163,77 @@ same runs.
      - ff_cold
      - ff_hot
    * - Output noise, 1 kHz to 100 MHz, transistors (uV rms)
-     - 199.4
-     - 158.7
-     - 209.4
-     - 190.2
-     - 253.2
+     - 199.8
+     - 159.1
+     - 209.9
+     - 190.7
+     - 253.7
    * - Output noise, 1 kHz to 100 MHz, model (uV rms)
-     - 198.3
-     - 161.4
-     - 211.6
-     - 189.1
-     - 246.1
+     - 198.8
+     - 161.8
+     - 212.1
+     - 189.6
+     - 246.8
    * - Step delay to half swing, transistors (ns)
-     - 78.4
-     - 81.1
-     - 98.4
-     - 62.0
-     - 76.5
+     - 78.5
+     - 81.2
+     - 98.6
+     - 62.2
+     - 76.7
    * - Step delay to half swing, model (ns)
-     - 76.3
-     - 79.0
-     - 95.9
-     - 60.5
-     - 74.6
+     - 76.5
+     - 79.1
+     - 96.1
+     - 60.6
+     - 74.7
    * - Group delay at 1 to 30 kHz, transistors (ns)
      - 75.6
      - 87.5
-     - 94.7
+     - 94.8
      - 59.7
      - 65.3
    * - Group delay at 1 to 30 kHz, model (ns)
      - 75.6
      - 87.5
-     - 94.7
+     - 94.8
      - 59.7
      - 65.3
    * - PD release to OUT within 4 mV, transistors (us)
-     - 1.600
-     - 1.708
-     - 1.852
-     - 1.414
-     - 1.480
+     - 0.810
+     - 0.910
+     - 0.998
+     - 0.699
+     - 0.758
    * - PD release to OUT within 4 mV, model (us)
-     - 1.568
-     - 1.831
-     - 1.698
-     - 1.446
-     - 1.265
+     - 0.812
+     - 0.914
+     - 1.000
+     - 0.707
+     - 0.774
    * - Supply current at VDD 0.5 V, transistors (uA)
-     - 39.94
-     - 18.34
-     - 37.42
-     - 66.18
-     - 96.39
+     - 34.06
+     - 8.88
+     - 31.73
+     - 59.11
+     - 92.62
    * - Supply current at VDD 0.5 V, model (uA)
-     - 39.94
-     - 18.34
-     - 37.42
-     - 66.18
-     - 96.39
+     - 34.06
+     - 8.88
+     - 31.73
+     - 59.11
+     - 92.62
    * - Lowest working supply, transistors (V)
-     - 0.287
-     - 0.398
-     - 0.259
-     - 0.297
-     - 0.192
+     - 0.365
+     - 0.467
+     - 0.344
+     - 0.363
+     - 0.230
    * - Lowest working supply, model (V)
-     - 0.286
-     - 0.396
-     - 0.257
-     - 0.296
-     - 0.194
+     - 0.365
+     - 0.466
+     - 0.345
+     - 0.365
+     - 0.232
 
 The model's poles are fitted with the 2 pF photodiode and the 5 pF load of
 section 3, and the model holds for those alone. A larger photodiode or load
@@ -1194,12 +1247,12 @@ more. Its noise is white in current and voltage, while the transistors show
 flicker noise below about 50 kHz. The model holds IN at VREF even while OUT
 is clipped and leaves the clip at once, where the transistors let IN move
 and take time to recover. On waking, the transistors' OUT overshoots to
-about 1.1 V before it settles, which the model does not. The wake-up gate
-is 0.035 of the state wide at every corner, a width that puts the model's
-settling on the transistors' at tt. The supply current follows one
-logistic through half of idd and through the 0.5 V point. Each corner has
-its own parameters, and only the high clip level, the lowest working supply
-and the supply current follow VDD within a corner.
+about 1.1 V before it settles, which the model does not, and it reaches
+half-way sooner than the model, whose twake is fitted on the settling. The
+supply current follows one logistic through half of idd and through the
+0.5 V point. Each corner has its own parameters, and only the high clip
+level, the lowest working supply and the supply current follow VDD within
+a corner.
 
 10. Long records
 ----------------
@@ -1350,7 +1403,7 @@ and of the three block runs of section 7 are listed in the table below.
      - Open or failed
    * - signoff/pelora.toml
      - SIGNOFF OPEN
-     - alc_noise
+     - alc_noise, alc_wake
    * - signoff/tia_core.toml
      - SIGNOFF PASS
      -
@@ -1361,10 +1414,9 @@ and of the three block runs of section 7 are listed in the table below.
      - SIGNOFF PASS
      -
 
-signoff/pending holds the row of the ambient-light cancellation that is
-not met yet and the parts of the specification that are not built
-yet, so the release bars are skipped. Its rows are listed in the table
-below.
+signoff/pending holds the rows of the ambient-light cancellation that are
+not met yet and the parts of the specification that are not built yet, so
+the release bars are skipped. Its rows are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1373,8 +1425,11 @@ below.
    * - Row
      - Open or not built
    * - pelora:spec:alc_noise
-     - the DAC's added noise with 7.94 uA cancelled, 1.93 nA to 1.98 nA
+     - the DAC's added noise with 7.94 uA cancelled, 1.93 nA to 1.985 nA
        against 1.6 nA after three recorded attempts
+   * - pelora:spec:alc_wake
+     - a search from code 0 at 4.05 uA ends one code low at ss_hot,
+       1.38 LSB against 1 LSB, with or without a power-down before it
    * - alc_dac
      - the DAC's layout, and the sigma of its DNL and INL over 40 samples
    * - alc_cmp
@@ -1384,9 +1439,9 @@ below.
        transistor level at ss_cold
    * - alc_residual_mc
      - the search's residual on 40 mismatch samples at 4.05 uA
-   * - gain_range
-     - the second gain range (Rf2 and Cf2 behind a T-switch at FB and INN)
-       and its rows
+   * - tia_gain
+     - the second range's cell, a schematic: its layout, its configuration
+       of kind analog and its extracted view in the front end
 
 Each planted fault is applied as a patch, rebuilt and run by its
 configuration, which passes only if the named check fails. The faults and
@@ -1418,7 +1473,11 @@ what caught them in the runs on this design are listed in the table below.
      - pelora.toml
      - the search keeps a trial's bit when the comparator says OUT is
        below IN
-     - sar_bench
+     - sar_bench, 1068 failures
+   * - gain_switch_narrow
+     - pelora.toml
+     - S_a and S_b of the second range's T-switch drawn 2 um wide
+     - lin_low, 36.6 % at ss_cold
 
 The crossings of process, supply, temperature and passives beyond the five
 corners are recorded in crossings.rst, from `make crossings` on this design
@@ -1502,7 +1561,8 @@ The modes are listed in the table below.
    * - hold
      - ALC high, DONE high
      - the DAC draws the code's current from IN until ALC falls or a new
-       search starts
+       search starts, through power-down as well, so the code holds again
+       as soon as the front end has started after PD falls (section 5)
 
 12.2 Blocks
 ~~~~~~~~~~~
@@ -1517,7 +1577,11 @@ its current. The reference diode of 16 units is 41 um
 long against the units' 40 um, which puts the step 2.5 % high before the
 gate leakage of the 2860 um2 on its gate line takes 0.8 % (tt) to 2.4 %
 (ff_hot) back. Its 1 uA comes from the sink IL of tia_bias, drawn with the
-other three sinks. PD pulls the gate line to VDD.
+other three sinks, and IL stays on in power-down. With ALC high the units
+keep running while PD is high, so the gate line keeps its bias and a held
+code is valid once the front end has started. With ALC low, PD pulls the
+gate line to VDD and every unit stops, and IL then needs up to 37 us to
+bring the line back (section 5).
 
 alc_cmp (xschem/alc_cmp.sch) is two PMOS preamplifier stages with their
 bodies on their tails, for a gain near 27, ahead of a PMOS StrongARM latch
@@ -1538,7 +1602,7 @@ at transistor level, so the DAC sees real edges from VDD.
 ~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from the front-end run of section 4 (commit
-35e8db0), with tia_core and tia_bias extracted and
+76f4ac7), with tia_core and tia_bias extracted and
 the DAC, the comparator and the standard cells as schematics, since they
 are not drawn yet. The search and the signal rows run the whole front end.
 The DAC's bench holds IN at VREF and drives every code, and the
@@ -1559,10 +1623,18 @@ Typical is tt, and minimum and maximum are taken over the five corners.
    * - residual after a search, ambient 0.3 to 7.9 uA
      -
      - 0.44
-     - 0.47
+     - 0.52
      - at most 1
      - LSB
      - alc
+   * - residual after a search started 2.2 us after PD release, ALC high
+       through power-down, 4.05 uA
+     - 0.15
+     - 0.28
+     - 1.38
+     - at most 1
+     - LSB
+     - alc_wake
    * - START to DONE at 1 MHz
      - 10.95
      - 10.95
@@ -1628,7 +1700,7 @@ Typical is tt, and minimum and maximum are taken over the five corners.
      - alc_cmp
    * - kickback at OUT when the comparator decides
      - 0.12
-     - 0.27
+     - 0.26
      - 0.46
      - at most 1.5
      - mV
@@ -1636,7 +1708,7 @@ Typical is tt, and minimum and maximum are taken over the five corners.
    * - added input noise, 7.94 uA cancelled, 1 kHz to 2 MHz
      - 1.93
      - 1.97
-     - 1.98
+     - 1.985
      - at most 1.6
      - nA
      - alc_noise
@@ -1664,6 +1736,15 @@ ff_hot). The DAC holds its current within 0.1 % up to 0.41 V of IN at
 ss_cold, below the 0.57 V of the compliance budget in Pelora architecture,
 section 8.2. IN stays near VREF except in a trial's overload, and the
 search ends within its residual at every corner.
+
+A search started 2.2 us after a PD release, with ALC high through
+power-down, ends within 1 LSB at every corner but ss_hot, where it ends on
+code 63 with 1.38 LSB and code 64 would leave 0.58 LSB. That search starts
+from code 0, and at ss_hot it ends on 63 alike with START 5 us or 20 us
+after the release (`signoff sim signoff/pelora.toml alc_wake --corner
+ss_hot --at wake_wait=...`), while the searches of the alc bench, which
+start from the previous code, end on 64. The row alc_wake stands in
+signoff/pending.
 
 12.4 Default and hold modes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1693,8 +1774,8 @@ the five corners.
      - at least 2 MHz
      - ss_hot
    * - phase margin
-     - 54.2 deg
-     - 53.9 deg
+     - 54.1 deg
+     - 53.8 deg
      - at least 50 deg
      - ff_hot
    * - settled step of the encoder pattern
@@ -1712,6 +1793,11 @@ the five corners.
      -
      - at most 400 uA
      - tt
+   * - start-up, PD release to OUT within 4 mV
+     - 1.02 us
+     - 3.07 us
+     - at most 20 us
+     - ss_hot, ff_hot
 
 13. Second gain range
 ---------------------
@@ -1926,8 +2012,8 @@ ALC's added noise is its own row (section 12.3).
 
 With GAIN low only S_a's and S_b's off-state leakage and S_b's junction at
 FB remain. The locked rows of the front end with tia_gain attached and off
-are listed in the table below, from the run of section 13.3, next to the
-front-end run of section 4, which was made before the cell was attached.
+are listed in the table below, from the front-end run of section 4, next to
+the run at commit 35e8db0, which was made before the cell was attached.
 Each figure is the worst over the five corners.
 
 .. list-table::
@@ -1936,7 +2022,7 @@ Each figure is the worst over the five corners.
 
    * - Row
      - Range attached
-     - Section 4 run
+     - Before the cell
      - Limit
      - Corner of the worst
    * - DC transimpedance error, 0 to 4 uA
@@ -1970,7 +2056,7 @@ Each figure is the worst over the five corners.
      - at most 400 uA
      - tt
 
-In the same run the search bench stopped at ss_cold with a time step too
-small (design failures, item 36). With 1 TOhm shunts in the search bench,
+In the run of section 13.3 the search bench stopped at ss_cold with a time
+step too small (design failures, item 36). With 1 TOhm shunts in the search bench,
 `signoff sim signoff/pelora.toml alc --corner ss_cold` at commit ea2b582
 gives a residual of 0.421 LSB and a search time of 10.95 us.

@@ -192,6 +192,13 @@ applied.
      - Cf2 toward the low end of its window, the row held with the ALC
        idle, and the ALC's added noise left to its own row
      - row noise_low at every corner: 1.82 nA at tt and 2.29 nA at ff_hot
+   * - DR18
+     - PD release with a code held: OUT settles after 29 to 32 us
+     - high
+     - IL stays on through power-down, and with ALC high the DAC keeps
+       running
+     - rows alc_startup (3.07 us at ff_hot), alc_wake, alc_ready_powerup
+       and alc_ready_release
    * - R2.1
      - no row holds the mirrors' accuracy at 1.0 V, and a mirror 40% low
        can pass bandwidth, zt_error and yield

@@ -398,3 +398,65 @@ of a singular matrix at a node of the Rf2 chain, which hangs from OUT with
 its far end behind the open switch. The search bench now sets rshunt to
 1 TOhm, which moves no current by more than a few pA, and the search at
 ss_cold ends with a residual of 0.421 LSB (0.420 LSB without tia_gain).
+
+37. Wake from power-down with a code held
+-----------------------------------------
+
+PD pulled the DAC's gate line, about 20 pF of PMOS gate, to VDD, and after
+the release only the 1 uA of IL brought it back. With code 126 held over
+7.9 uA of ambient, OUT came within 4 mV of its final value 29.1 us (tt) to
+32.0 us (ss_hot) after the release, against 20 us, and a search started
+2.2 us after the release ended on code 120 at 4.05 uA of ambient, with OUT
+at its low rail (47 LSB at tt). No bench had released PD with a code held.
+Three repairs were run on the schematic. With IL kept on through power-down
+and the DAC's units cut off at their drains, the units' channels returned
+from the linear region at the release and kicked the gate line by 0.13 V
+(tt), and OUT took 17.2 us to 20.9 us. With the DAC also running while ALC
+is high, IT, IO and IA, then opened at their drains, swung by up to 1 V at
+the release, which lifted IBIAS by 0.3 V and b by 0.1 V through the
+cascodes' gates and left 10.5 us to 13.4 us. tia_bias now keeps its
+reference and IL on in power-down and opens IT, IO and IA under their
+cascodes, and with ALC high the DAC keeps running through power-down, so
+OUT settles in 0.63 us (ff_cold) to 3.07 us (ff_hot) with the code held
+(extracted core and bias block). With ALC low, PD still pulls the gate line to VDD: units cut off at
+their drains kicked the line on both edges of PD (by 93 mV at PD's rise at
+ff_hot) and went on leaking through the forward-biased junctions of the
+dump, which held it at 0.26 V, so the wait after a release depended on how
+long PD had lasted.
+
+38. Powered-down point of the start-up bench with a code held
+-------------------------------------------------------------
+
+With code 126 held, the start-up bench at ss_cold found its powered-down
+operating point only by ngspice's transient fallback, even with itl1 at
+2000, and the fallback's 10 us left the DAC's gate line 51 mV from rest and
+still 13 mV away at the release 5 us later. The bench gave 10.2 us, while a
+transient with PD held high put the line within 0.2 mV of rest after 20 us.
+More Newton steps, gmin steps or source steps did not find the point, and a
+fallback run for 60 us (ngspice's optran) found it but lost the default
+mode's point at ss_cold. The bench now holds PD high for 35 us before the
+release and steps at up to 50 ns, and gives 0.89 us at ss_cold with the
+code held.
+
+39. Wake-up of the model fitted on its half-way time
+----------------------------------------------------
+
+With the bias reference left on through power-down, the transistors wake
+in 0.6 us to 0.9 us, half-way after 0.16 us to 0.35 us and then with a
+tail that the model's poles do not have. The model, fitted to the
+transistors' half-way time, settled 26 % early (model_wake, limit 20 %).
+The fit now takes up to four secant steps on twake until the model's own
+settling time is within 0.2 % of the transistors', and model_wake reads
+at most 2.14 % (ff_hot).
+
+40. First search from code 0 at ss_hot
+--------------------------------------
+
+The search bench after a power-down release (row alc_wake) starts from code
+0 at 4.05 uA of ambient, and at ss_hot it ends on code 63 with 1.38 LSB at
+OUT, where code 64 leaves 0.58 LSB. It does the same with START 2.2 us,
+5 us or 20 us after the release, and in a copy of the deck with PD held
+low, while the searches of the ALC bench, which start from the previous
+code, end on 64.
+Why the first trial from code 0 is decided wrongly there has not been
+analysed yet, so the row stands in signoff/pending.

@@ -40,7 +40,12 @@ the code rounds to the nearest step. The logic is the only clocked part of
 the front end, and in the benches it runs in Icarus through ngspice's
 d_cosim, with its outputs reaching the DAC and the comparator through the
 kit's standard cells at transistor level. PD is a static pin, and
-transistor switches inside the cells carry out power-down.
+transistor switches inside the cells carry out power-down. The bias
+reference and IL, the DAC's reference current, stay on through power-down,
+so IBIAS must keep flowing. With ALC high the DAC keeps running through
+power-down, so a held code holds again as soon as the front end has
+started; with ALC low PD stops the DAC, and START must then wait 40 us
+after PD falls, as after power-up (datasheet, section 5).
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -56,7 +61,7 @@ transistor switches inside the cells carry out power-down.
 |---|---|---|
 | default | low | the front end as specified; the DAC's units run into their dump, the comparator is powered down, and every locked row holds with the blocks attached |
 | search | high, START pulsed with the LED dark | seven trials from the MSB, DONE within 11 periods of START, the comparator powered only while a search runs |
-| hold | high, DONE high | the DAC draws the held code's current from IN for as long as ALC stays high |
+| hold | high, DONE high | the DAC draws the held code's current from IN for as long as ALC stays high, through power-down as well |
 
 GAIN high switches in the second range, tia_gain: Rf2 (16 rppd units of
 Rf's width) and Cf2 (about 1.05 pF) in parallel with Rf and Cf, behind a
@@ -68,8 +73,7 @@ CLK stopped or RST_N low, and a held code stays valid in both ranges.
 ## Results
 
 The table gives the specification's rows as they stand, from
-`signoff run signoff/pelora.toml` in CI's run of `make check` at commit
-35e8db0. Every bench
+`signoff run signoff/pelora.toml` at commit 76f4ac7. Every bench
 that places the front end simulates the drawn core tia_core and the drawn
 bias block tia_bias as their extracted netlists (capacitance only), with
 the ALC's DAC, comparator and standard cells attached as schematics, since
@@ -88,7 +92,7 @@ but no wire loads inside the blocks.
 |---|---|---|---|---|---|
 | zt_error | at most 0.5 % | 0.31 % | ff_hot | met on the schematic | 0.31 % |
 | bandwidth | at least 2 MHz | 2.51 MHz | ss_hot | met on the schematic | 2.50 MHz |
-| phase_margin | at least 50 deg | 54.2 deg | ff_hot | met on the schematic | 54.8 deg |
+| phase_margin | at least 50 deg | 54.1 deg | ff_hot | met on the schematic | 54.8 deg |
 | noise | at most 1.5 nA | 1.02 nA | ff_hot | met on the schematic | 1.02 nA |
 | supply_current | at most 400 uA | 270 uA | tt | met on the schematic | |
 | copy_tail | sigma at most 3 % | 2.19 % | tt, 40 samples | met on the schematic | |
@@ -98,27 +102,27 @@ but no wire loads inside the blocks.
 | yield_ss_cold | at least 39 of 40 | 40 of 40 | ss_cold, 40 samples | met on the schematic | |
 | function_tt | at most 1 % | 0.17 % | tt | met on the schematic | |
 | function | at most 1 % | 0.27 % | ff_hot | met on the schematic | |
-| startup | at most 20 us | 1.82 us | ss_hot | met on the schematic | |
+| startup | at most 20 us | 1.02 us | ss_hot | met on the schematic | |
 | bandwidth_0v9 (stretch) | at least 2 MHz | 3.15 MHz | tt, 0.9 V | met on the schematic (stretch) | 3.14 MHz |
 | model_bandwidth | at most 10 % | 1.21 % | ss_hot | met on the schematic | |
-| model_wide_noise (own) | at most 10 % | 2.78 % | ff_hot | met on the schematic | |
-| model_delay (own) | at most 3 % | 2.60 % | tt | met on the schematic | |
-| model_wake (own) | at most 20 % | 14.6 % | ff_hot | met on the schematic | |
-| model_low_supply (own) | at most 1 uA | 0.00002 uA | ff_cold | met on the schematic | |
+| model_wide_noise (own) | at most 10 % | 2.74 % | ff_hot | met on the schematic | |
+| model_delay (own) | at most 3 % | 2.61 % | tt | met on the schematic | |
+| model_wake (own) | at most 20 % | 2.14 % | ff_hot | met on the schematic | |
+| model_low_supply (own) | at most 1 uA | 0.00003 uA | ff_cold | met on the schematic | |
 | alc_function_tt | at most 1 LSB | 0.44 LSB | tt | met on the schematic | |
-| alc_function | at most 1 LSB | 0.47 LSB | ss_hot | met on the schematic | |
+| alc_function | at most 1 LSB | 0.52 LSB | ff_hot | met on the schematic | |
 | sar_bench | 0 failures | 0 | Icarus | met | |
 | sar_reset | 0 unknown outputs | 0 | Icarus | met | |
 
 The last four rows belong to the ambient-light cancellation. Its search
 runs the logic in Icarus, and the residual is 0.44 LSB at tt, 0.42 at
-ss_cold, 0.47 at ss_hot, 0.33 at ff_cold and 0.34 at ff_hot. The supply
+ss_cold, 0.47 at ss_hot, 0.33 at ff_cold and 0.52 at ff_hot. The supply
 current includes the 9.15 uA that the idle ALC draws. The logic's rows come
 from its testbenches in Icarus alone.
 
 The ALC's own rows are listed in the table below, from the same run.
-alc_noise stands in signoff/pending with its figures, so the run ends in
-SIGNOFF OPEN with only that row open.
+alc_noise and alc_wake stand in signoff/pending with their figures, so the
+run ends in SIGNOFF OPEN with those two rows open.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
@@ -130,9 +134,13 @@ SIGNOFF OPEN with only that row open.
 | alc_kickback | at most 1.5 mV | 0.46 mV | ff_hot | met on the schematic |
 | alc_zt_error | at most 0.5 %, 7.9 uA cancelled | 0.31 % | ff_hot | met on the schematic |
 | alc_bandwidth | at least 2 MHz, 7.9 uA cancelled | 2.51 MHz | ss_hot | met on the schematic |
-| alc_phase_margin | at least 50 deg, 7.9 uA cancelled | 53.9 deg | ff_hot | met on the schematic |
+| alc_phase_margin | at least 50 deg, 7.9 uA cancelled | 53.8 deg | ff_hot | met on the schematic |
 | alc_encoder | at most 1 %, 7.9 uA cancelled | 0.27 % | ff_hot | met on the schematic |
-| alc_noise | at most 1.6 nA | 1.98 nA | ff_hot | missed on the schematic, open |
+| alc_noise | at most 1.6 nA | 1.985 nA | ff_hot | missed on the schematic, open |
+| alc_startup | at most 20 us, code 126 held through PD | 3.07 us | ff_hot | met on the schematic |
+| alc_wake | at most 1 LSB, search 2.2 us after PD release | 1.38 LSB | ss_hot | missed on the schematic, open |
+| alc_ready_powerup | at most 40 us after power-up | 34.7 us | ff_hot | met on the schematic |
+| alc_ready_release | at most 40 us after PD release, ALC low | 36.8 us | ff_hot | met on the schematic |
 | alc_idle_supply | at most 10 uA | 9.15 uA | tt | met on the schematic |
 
 The project's own rows hold the mirrors' copy error at 1.0 V, where the
@@ -184,10 +192,13 @@ in the same run.
 | sar_keeps_bit_on_wrong_sense | the search keeps a trial's bit when the comparator says OUT is below IN | sar_bench |
 | gain_switch_narrow | S_a and S_b of the second range's T-switch drawn 2 um wide, sized for leakage alone | lin_low |
 
-signoff/pending lists the open row of the ALC and what is not built yet: the drawn DAC and comparator, the logic's OpenROAD flow, the 40-sample
-runs of the search and of the DAC, and the layout of the second range's cell. The
-datasheet, doc/datasheet.rst, gives every figure with its minimum, typical
-and maximum over the corners.
+signoff/pending lists the open rows of the ALC (alc_noise, and alc_wake,
+whose first search from code 0 ends one code low at ss_hot with or without
+a power-down before it) and what is not built yet: the drawn DAC and
+comparator, the logic's OpenROAD flow, the 40-sample runs of the search and
+of the DAC, and the layout of the second range's cell. The datasheet,
+doc/datasheet.rst, gives every figure with its minimum, typical and maximum
+over the corners.
 
 ## Drawn blocks
 
@@ -200,7 +211,7 @@ kind analog. The table gives the figures of
 | Block | Area | DRC | LVS | Row on the block alone | Worst value | Status |
 |---|---|---|---|---|---|---|
 | tia_core | 47216 um2 (240.7 um x 196.2 um) | 0 errors | match | core_phase_margin, at least 50 deg | 54.3 deg at ff_hot | met |
-| tia_bias | 5807 um2 (150.1 um x 38.7 um) | 0 errors | match | bias_sinks, at most 3 % | 1.60 % at ss_hot (IL) | met |
+| tia_bias | 6182.5 um2 (150.1 um x 41.2 um) | 0 errors | match | bias_sinks, at most 3 % | 1.60 % at ss_hot (IL) | met |
 | acm_out, with wire resistance | 11944 um2 (116.5 um x 102.5 um) | 0 errors | match | copy_out_drawn, within 2 % | +0.78 % at ff_hot | met |
 
 tia_core holds ota_miller with both active mirrors and both feedback OTAs,
@@ -226,8 +237,9 @@ pass-gate capacitors sit over field with their bottom plates on OUT and VDD.
 
 tia_bias holds the reference and its four sinks (IT, IO, IA and IL, the
 DAC's reference) in two matched rows (the bottom devices, and the cascodes
-above them) with dummies at both ends, and
-its resistor row with end dummies inside a substrate ring.
+above them) with dummies at both ends, the switches that open IT, IO and
+IA in power-down between the two rows, and its resistor row with end
+dummies inside a substrate ring.
 
 ![tia_bias](doc/tia_bias.png)
 
@@ -268,7 +280,7 @@ transistor runs on the extracted core and bias block, compiles it with
 openvaf and runs it through the same decks. Its bandwidth is within 1.21 %
 of the transistors at every corner (row model_bandwidth), its output noise
 from 1 kHz to 100 MHz within 2.8 % (model_wide_noise), its step delay
-within 2.6 % (model_delay), its wake-up after PD within 14.6 %
+within 2.7 % (model_delay), its wake-up after PD within 2.2 %
 (model_wake) and its supply current at 0.5 V within 1 uA
 (model_low_supply). The model holds for the 2 pF photodiode and 5 pF load
 of the testbenches alone. The fitted parameters of every corner are listed
@@ -303,7 +315,7 @@ which reads:
 
 ```
 signoff/pending:
-pelora:spec:alc_noise        1.93 nA at ss_hot to 1.98 nA at ff_hot against 1.6 nA after three recorded attempts (design failures, item 27): the DAC's units at gm/ID near 7 /V and its mirrored reference; source-degenerated upper bits come next
+pelora:spec:alc_noise        1.93 nA at ss_hot to 1.985 nA at ff_hot against 1.6 nA after three recorded attempts (design failures, item 27): the DAC's units at gm/ID near 7 /V and its mirrored reference; source-degenerated upper bits come next
 ```
 
 Outside CI, `make records` writes the long records, `make operating` the
