@@ -1499,16 +1499,17 @@ junction leakage.
 ~~~~~~~~~~~~~~
 
 A pulse on START (50 ns or longer, from any clock domain) sets a capture
-flop whose synchronised copy clears it, so a pulse shorter than a period
-is kept. Two synchroniser stages later the search sets the MSB on a rising
+flop whose synchronised copy clears it, so a pulse shorter than a period is
+kept. Two synchroniser stages later the search sets the MSB on a rising
 edge of CLK, and the comparator decides at the end of that period whether
 OUT still stands above IN. The bit is kept if it does. Seven such trials
 take the code from the MSB down, and DONE rises 11 periods after START
-(10.95 us at 1 MHz). During each trial the DAC adds half an LSB, so the
-search ends on the code nearest the ambient current. The comparator senses
-the drop across the feedback network, OUT against IN, so the front end's
-own offset does not enter the result. DONE and CODE hold until the next
-START, RST_N or ALC low. The search runs in the 100 kOhm range.
+(10.95 us at 1 MHz). During each trial the DAC adds half an LSB, and the
+residual after the searches of the search bench stays within its 1 LSB
+limit (section 12.3). The comparator senses the drop across the feedback
+network, OUT against IN, so the front end's own offset does not enter the
+result. DONE and CODE hold until the next START, RST_N or ALC low. The
+search runs in the 100 kOhm range.
 
 The pins of the ALC are listed in the table below. They are CMOS levels of
 VDD.
@@ -1620,7 +1621,8 @@ Typical is tt, and minimum and maximum are taken over the five corners.
      - Limit
      - Unit
      - Bench
-   * - residual after a search, ambient 0.3 to 7.9 uA
+   * - residual after a search at 0.3, 2.1, 4.05, 5.0 and 7.9 uA of
+       ambient
      -
      - 0.44
      - 0.52
@@ -1750,9 +1752,12 @@ signoff/pending.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The locked rows of the front end hold with the ALC's blocks attached and
-idle, and again with 7.9 uA of ambient current cancelled by code 126 held,
-as the table below gives from the same run. Each figure is the worst over
-the five corners.
+idle, and all but the noise row hold again with 7.9 uA of ambient current
+cancelled by code 126 held, as the table below gives from the same run.
+With the code held the noise row fails at every corner, because the DAC's
+own noise adds to the front end's (row alc_noise, section 12.3). Its cell
+comes from the alc_noise bench, with 7.94 uA cancelled by code 127. Each
+figure is the worst over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -1785,7 +1790,7 @@ the five corners.
      - ff_hot
    * - input noise, 1 kHz to 2 MHz
      - 1.02 nA
-     -
+     - 2.23 nA, fails
      - at most 1.5 nA
      - ff_hot
    * - supply current at tt

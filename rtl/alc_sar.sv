@@ -131,11 +131,11 @@ module alc_sar (
     // Outputs
     // ------------------------------------------------------------------------
     // A trial sets the bits below the bit under test and, with half, puts
-    // the DAC half an LSB below the trial code, so the search rounds to the
-    // nearest code. For a few ns after each strobe edge cmp still shows the
-    // previous decision, so the pending bit of code shows it too until the
-    // comparator resolves; the DAC sees that as a short step long before the
-    // next strobe.
+    // the DAC half an LSB below the trial code, so with an exact DAC the
+    // search rounds to the nearest code. For a few ns after each strobe edge
+    // cmp still shows the previous decision, so the pending bit of code shows
+    // it too until the comparator resolves; the DAC sees that as a short step
+    // long before the next strobe.
 
     logic [6:0] below;
 

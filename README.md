@@ -35,8 +35,9 @@ DAC that draws it from IN. A successive-approximation search in
 synthesisable SystemVerilog (rtl/alc_sar.sv) sets one bit a clock period
 from the MSB down; a clocked comparator decides at the end of each period on
 OUT against IN, the drop across the feedback network, so that the front
-end's own offset drops out; during each trial the DAC adds half an LSB, so
-the code rounds to the nearest step. The logic is the only clocked part of
+end's own offset drops out; during each trial the DAC adds half an LSB, and
+the residual after a search stays within its 1 LSB limit at the ambient
+currents of the search bench. The logic is the only clocked part of
 the front end, and in the benches it runs in Icarus through ngspice's
 d_cosim, with its outputs reaching the DAC and the comparator through the
 kit's standard cells at transistor level. PD is a static pin, and
