@@ -20,12 +20,7 @@
 
 vdd   vdd   0 pwl(0 0 1u {vdd})
 vss   vss   0 0
-.include bias_source.inc
-vref  vrefs 0 0.3
-rref  vrefs vref 1k
-cdiode in   0 2p
-rdiode in   0 1g
-cload  out  0 5p
+.include loads.inc
 
 * ----------------------------------------------------------------------------
 * Mode pins

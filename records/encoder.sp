@@ -17,7 +17,7 @@ xdut vdd vss ibias vref in out pd alc pelora_tia_idle
 * The model's white_noise is silent in a transient, so its input noise is
 * added here as 10 ns gaussian samples (trrandom type 2), which take their
 * seed from the first seed option of the deck. The voltage noise en reaches
-* IN through the photodiode's 2 pF of bench/sources.inc, so it enters as the
+* IN through the photodiode's 2 pF of bench/loads.inc, so it enters as the
 * current of 2 pF driven by en, which fen copies into IN without adding
 * capacitance there. en is smoothed by 5 ns (32 MHz), and its samples are
 * offset by 5 ns, because the current spikes of its bare steps, and two
